@@ -1,0 +1,109 @@
+"""Ratings (Specification, Definitions, Ratings): the largest voltage between any two terminals
+(gate, drain, source, bulk) of every MOS device of the core, over a transient at 915 MHz with the
+1.5 V peak tap per side and -20 dBm interference, in three states: least attenuating step with full
+code on both axes, most attenuating step with full code, and the canceller disabled.
+
+Every MOS device is found by flattening the cell netlists and the core (benches/netlist_walk.py);
+the count is printed, and a device whose nets are missing from the simulation stops the bench.
+Prints lv_peak_v and hv_peak_v (worst over the states) and the same per state.
+"""
+import struct
+
+import numpy as np
+
+from solsic_bench import Env, figure, log, fail, phasor, echo_complex, rx_emf_peak_per_side
+from netlist_walk import core_devices
+from solsic_bench import CORE as CORE_PATH
+
+F = 915e6
+PERIODS = 10          # the last 5 are read (steady state)
+STATES = [("step0", 0, 63, 63, 1), ("step31", 31, 63, 63, 1), ("disabled", 0, 63, 63, 0)]
+
+
+def read_raw(path):
+    """ngspice binary raw file (real transient data): names and a points x variables array."""
+    with open(path, "rb") as f:
+        blob = f.read()
+    k = blob.find(b"Binary:\n")
+    if k < 0:
+        fail("raw file %s has no binary section" % path)
+    head = blob[:k].decode(errors="replace").splitlines()
+    nvar = npts = None
+    names = []
+    invars = False
+    for l in head:
+        if l.startswith("No. Variables:"):
+            nvar = int(l.split(":")[1])
+        elif l.startswith("No. Points:"):
+            npts = int(l.split(":")[1])
+        elif l.startswith("Variables:"):
+            invars = True
+        elif invars and l.strip():
+            names.append(l.split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        fail("raw file %s: unparsed header" % path)
+    data = np.frombuffer(blob[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
+    if data.size != nvar * npts:
+        fail("raw file %s is short" % path)
+    return names, data.reshape(npts, nvar)
+
+
+def main():
+    env = Env()
+    devs = [d for d in core_devices(env.netlist, CORE_PATH) if d[1] in ("lv", "hv")]
+    if not devs:
+        fail("no MOS device found in the netlist")
+    log("ratings: %d MOS devices (%d lv, %d hv)" % (len(devs), sum(d[1] == "lv" for d in devs),
+                                                      sum(d[1] == "hv" for d in devs)))
+    nets = sorted({n for d in devs for n in d[3] if n != "0"})
+    vrx = rx_emf_peak_per_side(-20.0)
+    worst = {"lv": (0.0, ""), "hv": (0.0, "")}
+    for tag, d, i, q, sic in STATES:
+        base = {"frf": F, "sic": sic, "dstep": d, "icode": i, "qcode": q}
+        ctl = "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 %g %g\n" % (F, F)
+        ctl += echo_complex("P", "v(tap_p)")
+        res = env.run("rat_%s_cal" % tag, env.deck("ratings calibration " + tag, base, ctl))
+        vtap = 1.5 / abs(phasor(res, "P"))
+        T = 1 / F
+        p = dict(base, vtap=vtap, vrx=vrx)
+        ctl = ("save " + " ".join(nets) + "\n" +
+               "tran %g %g 0 %g\n" % (T / 50, PERIODS * T, T / 50) +
+               "write rat_%s.raw\necho \"RES done 1\"\n" % tag)
+        env.run("rat_" + tag, env.deck("ratings " + tag, p, ctl))
+        names, a = read_raw("%s/rat_%s.raw" % (env.dir, tag))
+        col = {}
+        for k, nm in enumerate(names):
+            if nm.startswith("v(") and nm.endswith(")"):
+                nm = nm[2:-1]
+            col[nm] = k
+        tcol = col.get("time")
+        if tcol is None:
+            fail("no time vector in the raw file")
+        sel = a[:, tcol] >= (PERIODS - 5) * T
+        zero = np.zeros(int(sel.sum()))
+        def wave(n):
+            if n == "0":
+                return zero
+            if n not in col:
+                fail("net %s of a MOS device is not in the simulation" % n)
+            return a[sel, col[n]]
+        peak = {"lv": (0.0, ""), "hv": (0.0, "")}
+        for name, kind, model, tn, _ in devs:
+            w = [wave(n) for n in tn]
+            m = max(float(np.max(np.abs(w[x] - w[y]))) for x in range(4) for y in range(x + 1, 4))
+            if m > peak[kind][0]:
+                peak[kind] = (m, name)
+        for kind in ("lv", "hv"):
+            log("ratings %s: %s peak %.3f V at %s" % (tag, kind, peak[kind][0], peak[kind][1]))
+            figure("%s_peak_%s_v" % (kind, tag), peak[kind][0])
+            if peak[kind][0] > worst[kind][0]:
+                worst[kind] = (peak[kind][0], tag + " " + peak[kind][1])
+        figure("tap_emf_%s_v" % tag, vtap)
+    log("ratings worst: lv %.3f V (%s), hv %.3f V (%s)" % (worst["lv"] + worst["hv"]))
+    figure("lv_peak_v", worst["lv"][0])
+    figure("hv_peak_v", worst["hv"][0])
+    figure("mos_devices", len(devs))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,207 @@
+"""Shared plumbing of the solsic command benches (cancel, desense, ratings, area).
+
+Each bench builds plain ngspice decks from the corner header and cell netlist that signoff hands
+over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the hand-written core (design/solsic_core.spice) and the
+bench harness (benches/harness.inc), runs them one thread each in $SIGNOFF_DIR, and reads back the
+lines that the decks echo as "RES <key> <value>". Any simulation error, a non-converged operating
+point, a missing result or a value that is not a number stops the bench with a non-zero exit.
+Figures go to standard output as "name = number"; everything else goes to standard error.
+"""
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORE = os.path.join(ROOT, "design", "solsic_core.spice")
+HARNESS = os.path.join(ROOT, "benches", "harness.inc")
+OFFCORE = os.path.join(ROOT, "design", "offcore")
+
+# -20 dBm available from the 100 ohm differential RX port: EMF 2*sqrt(R*P) rms differential,
+# i.e. sqrt(2)*sqrt(4*100*P)/2 peak per side.
+def rx_emf_peak_per_side(dbm):
+    p = 1e-3 * 10 ** (dbm / 10.0)
+    return math.sqrt(2.0) * math.sqrt(4 * 100.0 * p) / 2.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+def fail(msg):
+    log("BENCH FAILED: " + msg)
+    sys.exit(1)
+
+
+class Env:
+    """The corner as signoff gives it (or the same variables set by hand)."""
+
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.dir = os.environ["SIGNOFF_DIR"]
+        except KeyError as e:
+            fail("missing %s: run through signoff (or set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)" % e)
+        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        for f in (self.header, self.netlist, CORE, HARNESS):
+            if not os.path.isfile(f):
+                fail("missing file " + f)
+        os.makedirs(self.dir, exist_ok=True)
+        self._spiceinit()
+
+    def _spiceinit(self):
+        """ngspice reads .spiceinit from its working folder: the kit's compiled models, one thread."""
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+        lines = ["* written by benches/solsic_bench.py for this run folder",
+                 "set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+                 "setcs sourcepath = ( $sourcepath %s %s )" % (models, ROOT)]
+        for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            lines.append("osdi " + os.path.join(osdi, m))
+        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+
+    def deck(self, title, params, control, extra=""):
+        """A deck: corner header, cells, core, harness, parameter overrides, extra lines, control."""
+        p = " ".join("%s=%s" % (k, _fmt(v)) for k, v in params.items())
+        harness = open(HARNESS).read().replace("design/offcore/", OFFCORE + "/")
+        return "\n".join([
+            "* " + title,
+            ".include " + self.header,
+            ".include " + self.netlist,
+            ".include " + CORE,
+            harness,
+            (".param " + p) if p else "",
+            extra,
+            ".options method=gear reltol=1e-4",
+            ".control",
+            control,
+            ".endc",
+            ".end", ""])
+
+    def run(self, name, text, timeout=1800):
+        """Run one deck; return {key: [values]} from its RES lines."""
+        sp = os.path.join(self.dir, name + ".sp")
+        lg = os.path.join(self.dir, name + ".log")
+        with open(sp, "w") as f:
+            f.write(text)
+        try:
+            r = subprocess.run(["ngspice", "-b", name + ".sp", "-o", name + ".log"], cwd=self.dir,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.PIPE, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            fail("%s: ngspice timed out after %d s" % (name, timeout))
+        out = open(lg, errors="replace").read() if os.path.exists(lg) else ""
+        bad = [l for l in out.splitlines() if _is_error(l)]
+        if r.returncode != 0 or bad:
+            fail("%s: ngspice exit %d; %s (log %s)" % (name, r.returncode,
+                 "; ".join(bad[:5]) or r.stderr.decode(errors="replace")[-300:], lg))
+        res = {}
+        for l in out.splitlines():
+            m = re.match(r"^RES\s+(\S+)\s+(\S+)\s*$", l.strip())
+            if m:
+                try:
+                    v = float(m.group(2))
+                except ValueError:
+                    fail("%s: unparsed result line %r" % (name, l))
+                if math.isnan(v) or math.isinf(v):
+                    fail("%s: result %s is %s" % (name, m.group(1), m.group(2)))
+                res.setdefault(m.group(1), []).append(v)
+        return res
+
+
+def _fmt(v):
+    return repr(v) if isinstance(v, float) else str(v)
+
+
+_ERR = re.compile(r"(^error|\berror:|fatal|singular matrix|timestep too small|no convergence|"
+                  r"transient op|could not find|unknown (sub)?circuit|too few|aborted|"
+                  r"failed)", re.I)
+_OK = re.compile(r"(gmin stepping completed|source stepping completed|"
+                 r"has been deleted|Warning: .*unused)", re.I)
+
+
+def _is_error(line):
+    return bool(_ERR.search(line)) and not _OK.search(line)
+
+
+def need(res, key, n=None):
+    if key not in res:
+        fail("result %s missing from the simulation" % key)
+    v = res[key]
+    if n is not None and len(v) != n:
+        fail("result %s has %d values, expected %d" % (key, len(v), n))
+    return v
+
+
+def phasor(res, key, i=0):
+    return complex(need(res, key + "_re")[i], need(res, key + "_im")[i])
+
+
+def echo_complex(key, expr):
+    """Control lines that echo a complex .ac value as two RES lines."""
+    return ("let tmp_re = real(%s)\nlet tmp_im = imag(%s)\n"
+            "echo \"RES %s_re $&tmp_re\"\necho \"RES %s_im $&tmp_im\"\n") % (expr, expr, key, key)
+
+
+def echo_real(key, expr):
+    return "let tmp_r = %s\necho \"RES %s $&tmp_r\"\n" % (expr, key)
+
+
+def read_wrdata(path, ncols):
+    """Columns of a wrdata file (time value pairs); returns time and the values."""
+    t, cols = [], [[] for _ in range(ncols)]
+    with open(path) as f:
+        for line in f:
+            s = line.split()
+            if not s:
+                continue
+            try:
+                nums = [float(x) for x in s]
+            except ValueError:
+                fail("unparsed line in %s: %r" % (path, line[:80]))
+            if len(nums) != 2 * ncols:
+                fail("%s: expected %d columns, got %d" % (path, 2 * ncols, len(nums)))
+            t.append(nums[0])
+            for k in range(ncols):
+                cols[k].append(nums[2 * k + 1])
+    if len(t) < 16:
+        fail("%s: too few points (%d)" % (path, len(t)))
+    return t, cols
+
+
+def tone(t, v, f, t0, t1):
+    """Complex amplitude (peak) of v at frequency f over [t0, t1] (whole periods), trapezoidal."""
+    acc = 0j
+    n = 0
+    for k in range(1, len(t)):
+        if t[k - 1] < t0 - 1e-15 or t[k] > t1 + 1e-15:
+            continue
+        dt = t[k] - t[k - 1]
+        a = v[k - 1] * cmath.exp(-2j * math.pi * f * t[k - 1])
+        b = v[k] * cmath.exp(-2j * math.pi * f * t[k])
+        acc += 0.5 * (a + b) * dt
+        n += 1
+    if n < 16:
+        fail("too few points in the measuring window")
+    return 2 * acc / (t1 - t0)
+
+
+def db(x):
+    if x <= 0:
+        fail("non-positive value where a magnitude was expected")
+    return 20 * math.log10(x)
+
+
+def figure(name, value):
+    if value is None or math.isnan(value) or math.isinf(value):
+        fail("figure %s has no value" % name)
+    print("%s = %.6g" % (name, value), flush=True)

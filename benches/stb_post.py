@@ -1,0 +1,82 @@
+"""Post script of lna_stb: phase margin at every unity crossing of the four loop gains it wrote.
+
+Reads stb_{dis,en}_{p,n}.txt (frequency, Re T, Im T) from $SIGNOFF_DIR. The phase is unwrapped
+from 10 MHz, where the loop gain of this negative-feedback loop lies near 0 degrees; the phase
+margin at a crossing is 180 + phase, interpolated at |T| = 1 on a log-frequency axis. A loop gain
+that never reaches unity gives 180 and its gain margin (-20 log of the largest |T|). Prints
+phase_margin_deg (least of all), the crossing count and the per-case margins.
+"""
+import cmath
+import math
+import os
+import sys
+
+
+def fail(msg):
+    print("POST FAILED: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def load(path):
+    f, t = [], []
+    if not os.path.isfile(path):
+        fail("missing " + path)
+    for line in open(path):
+        s = line.split()
+        if not s:
+            continue
+        if len(s) != 3:
+            fail("unparsed line in %s: %r" % (path, line[:60]))
+        f.append(float(s[0]))
+        t.append(complex(float(s[1]), float(s[2])))
+    if len(f) < 20:
+        fail("too few points in " + path)
+    return f, t
+
+
+def margins(f, t):
+    ph = []
+    prev = None
+    for z in t:
+        p = math.degrees(cmath.phase(z))
+        if prev is not None:
+            while p - prev > 180:
+                p -= 360
+            while p - prev < -180:
+                p += 360
+        ph.append(p)
+        prev = p
+    if abs(ph[0]) > 90:
+        fail("loop gain at %.3g Hz has phase %.1f deg: not a negative-feedback loop gain" % (f[0], ph[0]))
+    out = []
+    for k in range(1, len(f)):
+        a, b = abs(t[k - 1]), abs(t[k])
+        if (a - 1) * (b - 1) < 0 or b == 1:
+            x = (math.log(a)) / (math.log(a) - math.log(b))
+            p = ph[k - 1] + x * (ph[k] - ph[k - 1])
+            out.append(180 + p)
+    return out, max(abs(z) for z in t)
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    least = None
+    n = 0
+    for case in ("dis_p", "dis_n", "en_p", "en_n"):
+        f, t = load(os.path.join(d, "stb_%s.txt" % case))
+        pms, tmax = margins(f, t)
+        if pms:
+            m = min(pms)
+            n += len(pms)
+        else:
+            m = 180.0
+            print("gain_margin_%s_db = %.4g" % (case, -20 * math.log10(tmax)))
+        print("phase_margin_%s_deg = %.4g" % (case, m))
+        print("loop_gain_lf_%s_db = %.4g" % (case, 20 * math.log10(abs(t[0]))))
+        least = m if least is None else min(least, m)
+    print("unity_crossings = %d" % n)
+    print("phase_margin_deg = %.4g" % least)
+
+
+if __name__ == "__main__":
+    main()

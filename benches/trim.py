@@ -1,0 +1,147 @@
+"""Trim search of the canceller code at one corner and sample (used until the model exists).
+
+All decisions come from full-circuit .ac simulations at the carrier frequency through the signoff
+header and netlist. Per divider step d, a calibration run (tap source only, code 0) gives the tap
+pin phasor P(d) per volt of EMF and the divider node X(d); from it the tap EMF is set so that the
+pin reaches 1.5 V and the RX EMF phase so that the interference sits at phi against the tap pin.
+Each code (i, q) at that step is then one .ac run with both sources so set; its output
+O = v(out_p) - v(out_n) is the carrier phasor at the LNA output.
+Search: at step 0, the full-scale codes give a linear estimate of the vector; the most attenuating
+step that still holds it within 63 LSB (from |X/P|, binary search over the monotonic divider) is
+chosen; then a count-limited local search over the codes at that step moves to the least |O|.
+"""
+import cmath
+import math
+
+from solsic_bench import echo_complex, phasor, log, fail, rx_emf_peak_per_side
+
+TAP_PIN = 1.5
+MAXC = 63
+ROUNDS = 6
+
+
+class Trim:
+    def __init__(self, env, f, phi_deg, power_dbm, name):
+        self.env, self.f, self.phi, self.name = env, f, phi_deg, name
+        self.a_rx = rx_emf_peak_per_side(power_dbm)
+        self.cal = {}     # d -> (P, X)
+        self.out = {}     # (d, i, q) -> O
+        self.batches = 0
+        self.runs = 0
+
+    def _cal_block(self, d, k):
+        s = ("alterparam dstep=%d\nalterparam icode=0\nalterparam qcode=0\nreset\n"
+             "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 %g %g\n" % (d, self.f, self.f))
+        s += echo_complex("c%dP" % k, "v(tap_p)") + echo_complex("c%dX" % k, "v(xcore.x_p)")
+        s += ("let at = %g/abs(v(tap_p))\nlet prx = %g + 180/pi*cph(v(tap_p))\nlet prn = prx + 180\n"
+              "set atv = \"$&at\"\nset prv = \"$&prx\"\nset prnv = \"$&prn\"\n" % (TAP_PIN, self.phi))
+        return s
+
+    def _code_block(self, i, q, k):
+        s = ("alterparam icode=%d\nalterparam qcode=%d\nreset\n"
+             "alter @vtapp[acmag]=$atv\nalter @vtapn[acmag]=$atv\n"
+             "alter @vrxp[acmag]=%g\nalter @vrxn[acmag]=%g\n"
+             "alter @vrxp[acphase]=$prv\nalter @vrxn[acphase]=$prnv\n"
+             "ac lin 1 %g %g\n" % (i, q, self.a_rx, self.a_rx, self.f, self.f))
+        return s + echo_complex("o%dO" % k, "v(out_p)-v(out_n)")
+
+    def _batch(self, steps, codes):
+        """Calibrate each step in `steps`; then run `codes` (all at the last calibrated step)."""
+        self.batches += 1
+        ctl = "".join(self._cal_block(d, k) for k, d in enumerate(steps))
+        ctl += "".join(self._code_block(i, q, k) for k, (d, i, q) in enumerate(codes))
+        res = self.env.run("%s_ac%02d" % (self.name, self.batches),
+                           self.env.deck("%s trim batch %d" % (self.name, self.batches),
+                                         {"frf": self.f, "sic": 1}, ctl))
+        self.runs += len(steps) + len(codes)
+        for k, d in enumerate(steps):
+            self.cal[d] = (phasor(res, "c%dP" % k), phasor(res, "c%dX" % k))
+        for k, c in enumerate(codes):
+            self.out[c] = phasor(res, "o%dO" % k)
+
+    def evaluate(self, pts):
+        """Output phasors at the points (all at one step)."""
+        steps = {p[0] for p in pts}
+        if len(steps) != 1:
+            fail("one step per evaluation batch")
+        d = steps.pop()
+        todo = [p for p in dict.fromkeys(pts) if p not in self.out]
+        if todo:
+            self._batch([d], todo)      # the calibration is cheap beside the codes: redo it
+        return [self.out[p] for p in pts]
+
+    def calibrate(self, d):
+        if d not in self.cal:
+            self._batch([d], [])
+        return self.cal[d]
+
+    def mag(self, p):
+        return abs(self.out[p])
+
+    def cancel_ac(self, p):
+        ref = (p[0], 0, 0)
+        self.evaluate([ref, p])
+        return 20 * math.log10(self.mag(ref) / self.mag(p))
+
+    @staticmethod
+    def clamp(c):
+        return max(-MAXC, min(MAXC, int(c)))
+
+    @staticmethod
+    def solve(o00, gi, gq):
+        """Real i, q with o00 + i*gi + q*gq = 0."""
+        a, b, c, d = gi.real, gq.real, gi.imag, gq.imag
+        det = a * d - b * c
+        if abs(det) < 1e-30:
+            fail("I and Q canceller gains are parallel: no quadrature")
+        return ((-o00.real) * d - b * (-o00.imag)) / det, (a * (-o00.imag) - c * (-o00.real)) / det
+
+    def run(self):
+        z, ip, im, qp, qm = self.evaluate([(0, 0, 0), (0, MAXC, 0), (0, -MAXC, 0), (0, 0, MAXC), (0, 0, -MAXC)])
+        gi = (ip - im) / (2 * MAXC)
+        gq = (qp - qm) / (2 * MAXC)
+        i0, q0 = self.solve(z, gi, gq)
+        log("%s: step 0 estimate i=%.2f q=%.2f" % (self.name, i0, q0))
+        self.in_range = max(abs(i0), abs(q0)) <= MAXC
+        drive = lambda d: self.cal[d][1] / self.cal[d][0]          # X per tap pin volt
+        d_sel = 0
+        if self.in_range:
+            need_k = MAXC * 0.95 / max(abs(i0), abs(q0), 1e-9)
+            lo, hi = 0, 31   # largest d with |drive(0)/drive(d)| <= need_k (monotonic divider)
+            for _ in range(6):
+                if lo >= hi:
+                    break
+                mid = (lo + hi + 1) // 2
+                self.calibrate(mid)
+                if abs(drive(0) / drive(mid)) <= need_k:
+                    lo = mid
+                else:
+                    hi = mid - 1
+            d_sel = lo
+        ref, = self.evaluate([(d_sel, 0, 0)])
+        s = drive(d_sel) / drive(0)
+        i1, q1 = self.solve(ref, s * gi, s * gq)
+        c = (d_sel, self.clamp(round(i1)), self.clamp(round(q1)))
+        log("%s: step %d, linear estimate i=%.2f q=%.2f" % (self.name, d_sel, i1, q1))
+        for r in range(ROUNDS):
+            steps = ((-1, -1), (-1, 0), (-1, 1), (0, -1), (0, 0), (0, 1), (1, -1), (1, 0), (1, 1)) if r == 0 \
+                else ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1))
+            nb = [(d_sel, self.clamp(c[1] + a), self.clamp(c[2] + b)) for a, b in steps]
+            self.evaluate(nb)
+            best = min(nb, key=self.mag)
+            if best == c:
+                break
+            c = best
+        self.sel = c
+        self.ref = (d_sel, 0, 0)
+        self.plusminus = [c] + [(d_sel, self.clamp(c[1] + a), self.clamp(c[2] + b))
+                                for a, b in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+        self.evaluate(self.plusminus)
+        return c
+
+    def tap_emf(self, d):
+        return TAP_PIN / abs(self.cal[d][0])
+
+    def rx_phase(self, d):
+        """RX EMF phase (deg) that puts the interference at phi against the tap pin."""
+        return self.phi + math.degrees(cmath.phase(self.cal[d][0]))
