@@ -12,7 +12,7 @@ alter @vtapp[acmag]=1
 alter @vtapn[acmag]=1
 ac lin 1 915meg 915meg
 let pin = abs(v(tap_p))
-let emf = 1.5/pin[0]
+let emf = 1.5/pin
 echo "tap_emf_v = $&emf"
 alterparam vtap = $&emf
 reset

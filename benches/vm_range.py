@@ -1,0 +1,65 @@
+"""VM coverage and twofold linearity margin at this corner (the project's rows vm_coverage and
+vm_twofold; second design review, case 1).
+
+At the least attenuating step (dstep 0) with the 1.5 V tap, out AC-shorted (1 uF through 0 V
+probes, the DC point unchanged), .ac at 860, 915 and 960 MHz:
+  i_N          the LNA's Norton current at -20 dBm (RX source on, tap off, code 0), per side peak;
+  i_fs(axis)   the current the axis delivers into out at full code (tap on, RX off), per side peak.
+I_tail per axis is half the vdd current step from sic_en low to high at code 0 (the VM's tails and
+their DC feed; it also holds the VM reference branches, about 0.4 mA, so it reads a little high).
+  coverage_db   = 20 log10(min over axes of i_fs / (1.1 i_N)), the least over frequency
+                  (architecture: full scale on the weaker axis >= 1.1 i_N at step 0);
+  twofold_ratio = I_tail / (4 max over axes of i_fs), the least over frequency
+                  (the specification's twofold linearity margin: per-side current within a quarter
+                  of the tail on the stronger axis).
+"""
+from solsic_bench import Env, figure, log, echo_complex, echo_real, phasor, need, rx_emf_peak_per_side
+
+FREQS = (860e6, 915e6, 960e6)
+SHORT = """Vshp out_p nshp 0
+Cshp nshp 0 1u
+Vshn out_n nshn 0
+Cshn nshn 0 1u
+"""
+
+
+def main():
+    env = Env()
+    a_rx = rx_emf_peak_per_side(-20.0)
+    ctl = ("alterparam sic=0\nreset\nop\n" + echo_real("idd_dis", "-i(vvdd)") +
+           "alterparam sic=1\nreset\nop\n" + echo_real("idd_en", "-i(vvdd)"))
+    for k, f in enumerate(FREQS):
+        for tag, i, q in (("n", 0, 0), ("i", 63, 0), ("q", 0, 63)):
+            ctl += "alterparam icode=%d\nalterparam qcode=%d\nreset\n" % (i, q)
+            if tag == "n":
+                ctl += "alter @vrxp[acmag]=1\nalter @vrxn[acmag]=1\n"
+            else:
+                ctl += "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\n"
+            ctl += "ac lin 1 %g %g\n" % (f, f)
+            ctl += echo_complex("%s%d" % (tag, k), "i(vshp)") + echo_complex("p%s%d" % (tag, k), "v(tap_p)")
+    res = env.run("vm_range", env.deck("vm_range", {"dstep": 0}, ctl, extra=SHORT))
+    i_tail = (need(res, "idd_en", 1)[0] - need(res, "idd_dis", 1)[0]) / 2
+    cov, two = None, None
+    for k, f in enumerate(FREQS):
+        i_n = abs(phasor(res, "n%d" % k)) * a_rx
+        fs = {}
+        for ax in ("i", "q"):
+            pin = abs(phasor(res, "p%s%d" % (ax, k)))
+            fs[ax] = abs(phasor(res, "%s%d" % (ax, k))) * 1.5 / pin
+        c = min(fs.values()) / (1.1 * i_n)
+        t = i_tail / (4 * max(fs.values()))
+        log("vm_range %d MHz: i_N %.3f mA, full scale I %.3f Q %.3f mA, tail %.2f mA" %
+            (f / 1e6, 1e3 * i_n, 1e3 * fs["i"], 1e3 * fs["q"], 1e3 * i_tail))
+        figure("i_norton_%d_ma" % (f / 1e6), 1e3 * i_n)
+        figure("fs_i_%d_ma" % (f / 1e6), 1e3 * fs["i"])
+        figure("fs_q_%d_ma" % (f / 1e6), 1e3 * fs["q"])
+        cov = c if cov is None else min(cov, c)
+        two = t if two is None else min(two, t)
+    import math
+    figure("tail_per_axis_ma", 1e3 * i_tail)
+    figure("coverage_db", 20 * math.log10(cov))
+    figure("twofold_ratio", two)
+
+
+if __name__ == "__main__":
+    main()
