@@ -27,7 +27,7 @@ $(NETDIR)/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	@! grep -n 'IS MISSING' $@ || { echo "$@: a symbol has no schematic"; exit 1; }
 
 main: netlists
-	signoff sim signoff/solsic.toml cancel_915 --corner tt
+	signoff sim signoff/solsic.toml cancel_915 --corner tt --samples 0
 
 check: netlists
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c | tee build/$$(basename $$c .toml).signoff.log; \

@@ -81,7 +81,8 @@ class Env:
             harness,
             (".param " + p) if p else "",
             extra,
-            ".options method=gear reltol=1e-4",
+            # the same options as the configuration's [spice] (gear, reltol, rshunt: see there)
+            ".options method=gear reltol=1e-4 rshunt=1e12",
             ".control",
             control,
             ".endc",
@@ -122,7 +123,9 @@ def _fmt(v):
     return repr(v) if isinstance(v, float) else str(v)
 
 
-_ERR = re.compile(r"(^error|\berror:|fatal|singular matrix|timestep too small|no convergence|"
+# A "singular matrix" warning of the first Newton attempt is followed by gmin stepping; it is not an
+# error by itself: a run that failed leaves results missing, and the caller requires every result.
+_ERR = re.compile(r"(^error|\berror:|fatal|timestep too small|no convergence|"
                   r"transient op|could not find|unknown (sub)?circuit|too few|aborted|"
                   r"failed)", re.I)
 _OK = re.compile(r"(gmin stepping completed|source stepping completed|"

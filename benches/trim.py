@@ -33,23 +33,25 @@ class Trim:
         s = ("alterparam dstep=%d\nalterparam icode=0\nalterparam qcode=0\nreset\n"
              "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 %g %g\n" % (d, self.f, self.f))
         s += echo_complex("c%dP" % k, "v(tap_p)") + echo_complex("c%dX" % k, "v(xcore.x_p)")
-        s += ("let at = %g/abs(v(tap_p))\nlet prx = %g + 180/pi*cph(v(tap_p))\nlet prn = prx + 180\n"
-              "set atv = \"$&at\"\nset prv = \"$&prx\"\nset prnv = \"$&prn\"\n" % (TAP_PIN, self.phi))
         return s
 
-    def _code_block(self, i, q, k):
-        s = ("alterparam icode=%d\nalterparam qcode=%d\nreset\n"
-             "alter @vtapp[acmag]=$atv\nalter @vtapn[acmag]=$atv\n"
-             "alter @vrxp[acmag]=%g\nalter @vrxn[acmag]=%g\n"
-             "alter @vrxp[acphase]=$prv\nalter @vrxn[acphase]=$prnv\n"
-             "ac lin 1 %g %g\n" % (i, q, self.a_rx, self.a_rx, self.f, self.f))
+    def _code_block(self, d, i, q, k):
+        """One code at a calibrated step: tap EMF for 1.5 V at the pin, RX phase phi against it."""
+        at = self.tap_emf(d)
+        prx = self.rx_phase(d)
+        s = ("alterparam dstep=%d\nalterparam icode=%d\nalterparam qcode=%d\nreset\n"
+             "alter @vtapp[acmag]=%.9g\nalter @vtapn[acmag]=%.9g\n"
+             "alter @vrxp[acmag]=%.9g\nalter @vrxn[acmag]=%.9g\n"
+             "alter @vrxp[acphase]=%.9g\nalter @vrxn[acphase]=%.9g\n"
+             "ac lin 1 %g %g\n" % (d, i, q, at, at, self.a_rx, self.a_rx, prx, prx + 180, self.f, self.f))
         return s + echo_complex("o%dO" % k, "v(out_p)-v(out_n)")
 
     def _batch(self, steps, codes):
-        """Calibrate each step in `steps`; then run `codes` (all at the last calibrated step)."""
+        """One ngspice run: calibrate each step in `steps` (tap source only, code 0), or run
+        `codes` at steps already calibrated (never both: the codes need the calibration)."""
         self.batches += 1
         ctl = "".join(self._cal_block(d, k) for k, d in enumerate(steps))
-        ctl += "".join(self._code_block(i, q, k) for k, (d, i, q) in enumerate(codes))
+        ctl += "".join(self._code_block(d, i, q, k) for k, (d, i, q) in enumerate(codes))
         res = self.env.run("%s_ac%02d" % (self.name, self.batches),
                            self.env.deck("%s trim batch %d" % (self.name, self.batches),
                                          {"frf": self.f, "sic": 1}, ctl))
@@ -60,14 +62,13 @@ class Trim:
             self.out[c] = phasor(res, "o%dO" % k)
 
     def evaluate(self, pts):
-        """Output phasors at the points (all at one step)."""
-        steps = {p[0] for p in pts}
-        if len(steps) != 1:
-            fail("one step per evaluation batch")
-        d = steps.pop()
+        """Output phasors at the points (each point's step calibrated first)."""
+        steps = sorted({p[0] for p in pts if p[0] not in self.cal})
+        if steps:
+            self._batch(steps, [])
         todo = [p for p in dict.fromkeys(pts) if p not in self.out]
         if todo:
-            self._batch([d], todo)      # the calibration is cheap beside the codes: redo it
+            self._batch([], todo)
         return [self.out[p] for p in pts]
 
     def calibrate(self, d):

@@ -5,8 +5,10 @@ At the least attenuating step (dstep 0) with the 1.5 V tap, out AC-shorted (1 uF
 probes, the DC point unchanged), .ac at 860, 915 and 960 MHz:
   i_N          the LNA's Norton current at -20 dBm (RX source on, tap off, code 0), per side peak;
   i_fs(axis)   the current the axis delivers into out at full code (tap on, RX off), per side peak.
-I_tail per axis is half the vdd current step from sic_en low to high at code 0 (the VM's tails and
-their DC feed; it also holds the VM reference branches, about 0.4 mA, so it reads a little high).
+R11 (gate load with code): v(gi_p)/v(b_p) and v(gq_p)/v(b_p) at 915 MHz, code 0 against full code on
+both axes; gate_load_pct and gate_load_deg print the larger change of the two axes.
+I_tail per axis is 63 times the current of the LSB unit's four tail sinks at code 0 (every unit is
+the same instance of vm_unit; under mismatch this reads the LSB unit only).
   coverage_db   = 20 log10(min over axes of i_fs / (1.1 i_N)), the least over frequency
                   (architecture: full scale on the weaker axis >= 1.1 i_N at step 0);
   twofold_ratio = I_tail / (4 max over axes of i_fs), the least over frequency
@@ -26,8 +28,8 @@ Cshn nshn 0 1u
 def main():
     env = Env()
     a_rx = rx_emf_peak_per_side(-20.0)
-    ctl = ("alterparam sic=0\nreset\nop\n" + echo_real("idd_dis", "-i(vvdd)") +
-           "alterparam sic=1\nreset\nop\n" + echo_real("idd_en", "-i(vvdd)"))
+    unit = " + ".join("@n.xcore.xvm.xui0.xm%d.nsg13_lv_nmos[ids]" % m for m in (3, 4, 7, 8))
+    ctl = "alterparam sic=1\nreset\nop\n" + echo_real("iunit", unit)
     for k, f in enumerate(FREQS):
         for tag, i, q in (("n", 0, 0), ("i", 63, 0), ("q", 0, 63)):
             ctl += "alterparam icode=%d\nalterparam qcode=%d\nreset\n" % (i, q)
@@ -37,8 +39,13 @@ def main():
                 ctl += "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\n"
             ctl += "ac lin 1 %g %g\n" % (f, f)
             ctl += echo_complex("%s%d" % (tag, k), "i(vshp)") + echo_complex("p%s%d" % (tag, k), "v(tap_p)")
+    for tag, i, q in (("z", 0, 0), ("f", 63, 63)):
+        ctl += ("alterparam icode=%d\nalterparam qcode=%d\nreset\n"
+                "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 915e6 915e6\n" % (i, q))
+        ctl += echo_complex("gi" + tag, "v(xcore.gi_p)/v(xcore.b_p)")
+        ctl += echo_complex("gq" + tag, "v(xcore.gq_p)/v(xcore.b_p)")
     res = env.run("vm_range", env.deck("vm_range", {"dstep": 0}, ctl, extra=SHORT))
-    i_tail = (need(res, "idd_en", 1)[0] - need(res, "idd_dis", 1)[0]) / 2
+    i_tail = 63 * need(res, "iunit", 1)[0]
     cov, two = None, None
     for k, f in enumerate(FREQS):
         i_n = abs(phasor(res, "n%d" % k)) * a_rx
@@ -55,7 +62,15 @@ def main():
         figure("fs_q_%d_ma" % (f / 1e6), 1e3 * fs["q"])
         cov = c if cov is None else min(cov, c)
         two = t if two is None else min(two, t)
+    import cmath
     import math
+    pct, deg = 0.0, 0.0
+    for ax in ("gi", "gq"):
+        r = phasor(res, ax + "f") / phasor(res, ax + "z")
+        pct = max(pct, abs(abs(r) - 1) * 100)
+        deg = max(deg, abs(math.degrees(cmath.phase(r))))
+    figure("gate_load_pct", pct)
+    figure("gate_load_deg", deg)
     figure("tail_per_axis_ma", 1e3 * i_tail)
     figure("coverage_db", 20 * math.log10(cov))
     figure("twofold_ratio", two)
