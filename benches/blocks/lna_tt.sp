@@ -5,7 +5,7 @@
 * LNA input sits at ~0.65 V DC), then the coil (design/offcore/coil.spice) to rx_x. fb_x tied to
 * rx_x through 0 V sources (the double-injection probe of the stability check sits on side p).
 * Loads per side: nextstage_load (200 fF || 10 kohm to an ideal 0.65 V AC ground) and an ideal
-* 0.9 pF to vss standing in for the VM's drain load (an estimate from architecture.md; it was meant
+* 0.9 pF to vss standing in for the VM's drain load (an estimate from the architecture, Blocks; it was meant
 * to cover the feed's drain too, which is simulated here as transistors, so the bench counts the
 * feed's ~1.2 pF twice: pessimistic).
 * Stand-ins for the references that `bias` will hold (ideal currents into the kit's devices):
