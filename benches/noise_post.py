@@ -10,7 +10,7 @@ import math
 import os
 import sys
 
-import numpy as np
+from solsic_bench import read_raw
 
 POINTS = {860: 0, 915: 11, 960: 20}
 BLOCKS = ("xlna", "xcdiv", "xhvbuf", "xppf", "xvm", "xbias")
@@ -19,34 +19,6 @@ BLOCKS = ("xlna", "xcdiv", "xhvbuf", "xppf", "xvm", "xbias")
 def fail(msg):
     print("POST FAILED: " + msg, file=sys.stderr)
     sys.exit(1)
-
-
-def read_raw(path):
-    if not os.path.isfile(path):
-        fail("missing " + path)
-    blob = open(path, "rb").read()
-    k = blob.find(b"Binary:\n")
-    if k < 0:
-        fail(path + ": no binary section")
-    head = blob[:k].decode(errors="replace").splitlines()
-    nvar = npts = None
-    names, inv = [], False
-    for l in head:
-        if l.startswith("No. Variables:"):
-            nvar = int(l.split(":")[1])
-        elif l.startswith("No. Points:"):
-            npts = int(l.split(":")[1])
-        elif l.startswith("Variables:"):
-            inv = True
-        elif inv and l.strip():
-            names.append(l.split()[1].lower())
-    if nvar is None or npts is None or len(names) != nvar:
-        fail(path + ": unparsed header")
-    a = np.frombuffer(blob[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    if a.size != nvar * npts:
-        fail(path + ": short data")
-    a = a.reshape(npts, nvar)
-    return {n: a[:, i] for i, n in enumerate(names)}
 
 
 def powers(v, idx):

@@ -7,45 +7,15 @@ Every MOS device is found by flattening the cell netlists and the core (benches/
 the count is printed, and a device whose nets are missing from the simulation stops the bench.
 Prints lv_peak_v and hv_peak_v (worst over the states) and the same per state.
 """
-import struct
-
 import numpy as np
 
-from solsic_bench import Env, figure, log, fail, phasor, echo_complex, rx_emf_peak_per_side
+from solsic_bench import Env, figure, log, fail, phasor, echo_complex, rx_emf_peak_per_side, read_raw
 from netlist_walk import core_devices
 from solsic_bench import CORE as CORE_PATH
 
 F = 915e6
 PERIODS = 10          # the last 5 are read (steady state)
 STATES = [("step0", 0, 63, 63, 1), ("step31", 31, 63, 63, 1), ("disabled", 0, 63, 63, 0)]
-
-
-def read_raw(path):
-    """ngspice binary raw file (real transient data): names and a points x variables array."""
-    with open(path, "rb") as f:
-        blob = f.read()
-    k = blob.find(b"Binary:\n")
-    if k < 0:
-        fail("raw file %s has no binary section" % path)
-    head = blob[:k].decode(errors="replace").splitlines()
-    nvar = npts = None
-    names = []
-    invars = False
-    for l in head:
-        if l.startswith("No. Variables:"):
-            nvar = int(l.split(":")[1])
-        elif l.startswith("No. Points:"):
-            npts = int(l.split(":")[1])
-        elif l.startswith("Variables:"):
-            invars = True
-        elif invars and l.strip():
-            names.append(l.split()[1].lower())
-    if nvar is None or npts is None or len(names) != nvar:
-        fail("raw file %s: unparsed header" % path)
-    data = np.frombuffer(blob[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    if data.size != nvar * npts:
-        fail("raw file %s is short" % path)
-    return names, data.reshape(npts, nvar)
 
 
 def main():
@@ -70,23 +40,18 @@ def main():
                "tran %g %g 0 %g\n" % (T / 50, PERIODS * T, T / 50) +
                "write rat_%s.raw\necho \"RES done 1\"\n" % tag)
         env.run("rat_" + tag, env.deck("ratings " + tag, p, ctl))
-        names, a = read_raw("%s/rat_%s.raw" % (env.dir, tag))
-        col = {}
-        for k, nm in enumerate(names):
-            if nm.startswith("v(") and nm.endswith(")"):
-                nm = nm[2:-1]
-            col[nm] = k
-        tcol = col.get("time")
-        if tcol is None:
+        vecs = read_raw("%s/rat_%s.raw" % (env.dir, tag))
+        col = {(nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm): x for nm, x in vecs.items()}
+        if "time" not in col:
             fail("no time vector in the raw file")
-        sel = a[:, tcol] >= (PERIODS - 5) * T
+        sel = col["time"] >= (PERIODS - 5) * T
         zero = np.zeros(int(sel.sum()))
         def wave(n):
             if n == "0":
                 return zero
             if n not in col:
                 fail("net %s of a MOS device is not in the simulation" % n)
-            return a[sel, col[n]]
+            return col[n][sel]
         peak = {"lv": (0.0, ""), "hv": (0.0, "")}
         for name, kind, model, tn, _ in devs:
             w = [wave(n) for n in tn]

@@ -159,6 +159,36 @@ def echo_real(key, expr):
     return "let tmp_r = %s\necho \"RES %s $&tmp_r\"\n" % (expr, key)
 
 
+def read_raw(path):
+    """ngspice binary raw file of real data (transient, noise): {vector name: array of values}."""
+    import numpy as np
+    if not os.path.isfile(path):
+        fail("missing " + path)
+    with open(path, "rb") as f:
+        blob = f.read()
+    k = blob.find(b"Binary:\n")
+    if k < 0:
+        fail("raw file %s has no binary section" % path)
+    nvar = npts = None
+    names, invars = [], False
+    for l in blob[:k].decode(errors="replace").splitlines():
+        if l.startswith("No. Variables:"):
+            nvar = int(l.split(":")[1])
+        elif l.startswith("No. Points:"):
+            npts = int(l.split(":")[1])
+        elif l.startswith("Variables:"):
+            invars = True
+        elif invars and l.strip():
+            names.append(l.split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        fail("raw file %s: unparsed header" % path)
+    data = np.frombuffer(blob[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
+    if data.size != nvar * npts:
+        fail("raw file %s is short" % path)
+    data = data.reshape(npts, nvar)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
 def read_wrdata(path, ncols):
     """Columns of a wrdata file (time value pairs); returns time and the values."""
     t, cols = [], [[] for _ in range(ncols)]

@@ -40,12 +40,11 @@ figure and reason, in [`signoff/pending`](signoff/pending).
 ## Results
 
 Figures from `signoff run signoff/solsic.toml` as `.ci/run` ran it on a clean clone at commit
-`cddfdbf` (schematic netlists of the six cells; every corner of the lock: tt, ss_cold, ss_hot,
+`cddfdbf`, repeated at `94ca58b` with every value the same (schematic netlists of the six cells; every corner of the lock: tt, ss_cold, ss_hot,
 ff_cold; five fixed-seed mismatch samples at tt for `cancel_915_mismatch`). "tt" is the typical
 corner, "worst corner" the least (for a minimum) or greatest (for a maximum) value over the corners.
-Verdict of that run: SIGNOFF OPEN for the spec check (every miss listed in `signoff/pending`);
-the goals check failed on the locked goal `area.core_um2`, now listed as a `tool:` row (see
-pending). Rows marked "(project)" are the project's own: the met row at tt, the two rows of the
+Verdict at `94ca58b`: SIGNOFF OPEN (every miss, and the `tool:` row of the locked goal
+`area.core_um2`, listed in `signoff/pending`). Rows marked "(project)" are the project's own: the met row at tt, the two rows of the
 second review's case 1 and the transient parts of the cancellation (design-review R4).
 
 | row | figure | limit | tt | worst corner | state |
@@ -97,7 +96,7 @@ make          # netlists from the xschem sources, then the whole circuit at tt, 
 make check    # what CI runs (.ci/run): netlists from source, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 36 minutes on 8 cores (`.ci/run` on a clean clone, commit `cddfdbf`: 251 CPU
+`make check` took 34 minutes on 8 cores (`.ci/run` on a clean clone at commit `94ca58b`: 240 CPU
 minutes, the cancel and desense trim searches most of it); `make` alone takes about 8 minutes.
 
 ## Layout of the repository
