@@ -9,8 +9,9 @@ codes are static pins. The requirement is the project's *solsic specification* (
 and Definitions, locked in `signoff/solsic.limits.toml`); the plan is *solsic architecture*, and the
 faults found in it are *Design review of the plan* (R1..R11).
 
-**State: first cut.** All six blocks exist as transistors and the whole path cancels at every
-corner of the lock; several locked rows are still missed and the model, the drawn vector
+**State: first cut.** All six blocks exist as transistors and the whole path meets the locked
+cancellation rows at every corner of the lock (best of transient and .ac, as the Definitions
+take it); the transient part alone still misses at the slow corners, and several locked rows are still missed and the model, the drawn vector
 modulator, the error budget and the faults are not built. Everything open stands, with its
 figure and reason, in [`signoff/pending`](signoff/pending).
 
@@ -27,6 +28,9 @@ figure and reason, in [`signoff/pending`](signoff/pending).
  static pins: sic_en, dstep[4:0], i_sgn i_mag[5:0], q_sgn q_mag[5:0]
 ```
 
+Sizes below are the schematics'; G_m and the currents are from the block benches at tt
+(`benches/blocks/lna_tt.sp`, `tap_tt.sp`, `vm_tt.sp`, run on the schematics of commit `a951572`).
+
 | cell | file | what it is |
 |---|---|---|
 | `lna` | `design/lna.sch` | NMOS+PMOS common-source halves, Rf 490 ohm, G_m 47 mS, 3.5 mA per side; the VM's 13 mA DC feed per side |
@@ -40,10 +44,10 @@ figure and reason, in [`signoff/pending`](signoff/pending).
 ## Results
 
 Figures from `signoff run signoff/solsic.toml` as `.ci/run` ran it on a clean clone at commit
-`cddfdbf`, repeated at `94ca58b` with every value the same (schematic netlists of the six cells; every corner of the lock: tt, ss_cold, ss_hot,
+`cddfdbf`, repeated at `94ca58b` and `ee6c291` with every value the same (schematic netlists of the six cells; every corner of the lock: tt, ss_cold, ss_hot,
 ff_cold; five fixed-seed mismatch samples at tt for `cancel_915_mismatch`). "tt" is the typical
 corner, "worst corner" the least (for a minimum) or greatest (for a maximum) value over the corners.
-Verdict at `94ca58b`: SIGNOFF OPEN (every miss, and the `tool:` row of the locked goal
+Verdict at `94ca58b` and `ee6c291`: SIGNOFF OPEN (every miss, and the `tool:` row of the locked goal
 `area.core_um2`, listed in `signoff/pending`). Rows marked "(project)" are the project's own: the met row at tt, the two rows of the
 second review's case 1 and the transient parts of the cancellation (design-review R4).
 
@@ -96,8 +100,9 @@ make          # netlists from the xschem sources, then the whole circuit at tt, 
 make check    # what CI runs (.ci/run): netlists from source, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 34 minutes on 8 cores (`.ci/run` on a clean clone at commit `94ca58b`: 240 CPU
-minutes, the cancel and desense trim searches most of it); `make` alone takes about 8 minutes.
+`make check` took 34 to 40 minutes on 8 cores (`.ci/run` on a clean clone at commits `94ca58b` and
+`ee6c291`: 240 to 280 CPU minutes, the cancel and desense trim searches most of it), above the
+30 minutes CI aims at; `make` alone takes about 8 minutes.
 
 ## Layout of the repository
 
