@@ -15,8 +15,11 @@ quarter of the tail (the specification's twofold linearity margin) then leaves t
 well short of the leak it must cancel; meeting both asks for a tail near 16 mA per axis, which the
 60 mW power row cannot carry with the plan's other blocks.
 
-What was done: the LNA's G_m was brought down to about 47 mS (Norton current 2.1 mA at tt) and
-the tail raised to 13 mA per axis, so that power stays inside the row (51.6 mW at tt). The case is
+What was done: the LNA's G_m was brought down to about 47 mS (lna block bench at tt) and the tail
+raised to 13 mA per axis, so that power stays inside the row. Figures from ``.ci/run`` on a clean
+clone at commit ``cddfdbf``: Norton current 2.14 mA at tt (``lna_ac``), power 51.6 mW at tt
+(``power``); ``vm_coverage`` misses at ff_cold (-1.25 dB), ``vm_twofold`` at ss_cold, ss_hot and
+ff_cold (0.91, 0.99, 0.97). The case is
 kept as two rows of the project's own configuration on the bench ``vm_range`` (least
 attenuating step, out AC-shorted, 860/915/960 MHz): ``vm_coverage`` (weaker axis's full-code
 current over 1.1 times the Norton current, at least 0 dB) and ``vm_twofold`` (tail over four
