@@ -5,13 +5,16 @@ V {}
 S {}
 E {}
 T {ppf: one-stage RC-CR polyphase (I = R-C low-pass, Q = C-R high-pass: exact 90 deg for equal capacitive loads; |I| = |Q|
-at 1/(2 pi R C) = 910 MHz), then per VM gate a coupling cap against a shunt cap (fixed step-down) with an rppd bias
-resistor to vcm. Loads of the step-down and VM gates are equal on I and Q, so they only scale both axes (same denominator).} -1200 -900 0 0 0.3 0.3 {}
+at 1/(2 pi R C) = 910 MHz), then per VM gate a coupling cap against the VM gate load (the fixed step-down; no separate
+shunt cap, see CC*) with an rppd bias resistor to vcm. Loads of the step-down and VM gates are equal on I and Q, so they only scale both axes (same denominator).} -1200 -900 0 0 0.3 0.3 {}
 T {RI*, RQ*: rppd 2u x 4.4u, ~604 ohm (>= 600 ohm: the ~50 ohm buffer source stays small against it)
 CI*, CQ*: cap_cmim 13.82u x 13.82u, ~290 fF: R C = 1/(2 pi 910 MHz)} -1200 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -800 -500 0 0 {name=RIp w=2e-6 l=4.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} -800 -530 0 1 {name=p1 lab=b_p}
 C {lab_pin.sym} -800 -470 0 1 {name=p2 lab=ppi_p}
+T {CI*, CQ*: cap_cmim 13.82u x 13.82u, ~290 fF: with RI*, RQ* (604 ohm) RC = 1/(2 pi 910 MHz), the band's centre} -1200 -560 0 0 0.2 0.2 {}
+T {RB*: rppd 0.5u x 40u, ~20 kohm to vcm: DC bias of each VM gate; against ~2.3 pF at the gate its noise
+reaches the gate filtered (1/(2 pi 20k 2.3p) ~3.5 MHz, far below the band)} -1200 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=CIp model=cap_cmim w=13.82e-6 l=13.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 -430 0 1 {name=p3 lab=ppi_p}
 C {lab_pin.sym} -700 -370 0 1 {name=p4 lab=vss}
