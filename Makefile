@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check main clean blocks
+.PHONY: all netlists check main clean blocks test
 all: netlists main
 
 netlists: $(NETLISTS)
@@ -29,7 +29,10 @@ $(NETDIR)/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 main: netlists
 	signoff sim signoff/solsic.toml cancel_915 --corner tt --samples 0
 
-check: netlists
+test:
+	python3 -m unittest discover -s tests -v
+
+check: netlists test
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c | tee build/$$(basename $$c .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$c .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
 

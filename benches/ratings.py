@@ -18,6 +18,19 @@ PERIODS = 10          # the last 5 are read (steady state)
 STATES = [("step0", 0, 63, 63, 1), ("step31", 31, 63, 63, 1), ("disabled", 0, 63, 63, 0)]
 
 
+def worst_devices(devs, wave):
+    """Largest voltage between any two terminals, per kind (lv, hv): {kind: (volts, device)}."""
+    peak = {"lv": (0.0, ""), "hv": (0.0, "")}
+    for name, kind, model, tn, _ in devs:
+        w = [wave(n) for n in tn]
+        if len(w) != 4:
+            fail("%s: %d terminals, expected 4" % (name, len(w)))
+        m = max(float(np.max(np.abs(w[x] - w[y]))) for x in range(4) for y in range(x + 1, 4))
+        if m > peak[kind][0]:
+            peak[kind] = (m, name)
+    return peak
+
+
 def main():
     env = Env()
     devs = [d for d in core_devices(env.netlist, CORE_PATH) if d[1] in ("lv", "hv")]
@@ -52,12 +65,7 @@ def main():
             if n not in col:
                 fail("net %s of a MOS device is not in the simulation" % n)
             return col[n][sel]
-        peak = {"lv": (0.0, ""), "hv": (0.0, "")}
-        for name, kind, model, tn, _ in devs:
-            w = [wave(n) for n in tn]
-            m = max(float(np.max(np.abs(w[x] - w[y]))) for x in range(4) for y in range(x + 1, 4))
-            if m > peak[kind][0]:
-                peak[kind] = (m, name)
+        peak = worst_devices(devs, wave)
         for kind in ("lv", "hv"):
             log("ratings %s: %s peak %.3f V at %s" % (tag, kind, peak[kind][0], peak[kind][1]))
             figure("%s_peak_%s_v" % (kind, tag), peak[kind][0])

@@ -182,9 +182,10 @@ def read_raw(path):
             names.append(l.split()[1].lower())
     if nvar is None or npts is None or len(names) != nvar:
         fail("raw file %s: unparsed header" % path)
-    data = np.frombuffer(blob[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    if data.size != nvar * npts:
+    body = blob[k + 8:k + 8 + 8 * nvar * npts]
+    if len(body) != 8 * nvar * npts:
         fail("raw file %s is short" % path)
+    data = np.frombuffer(body, dtype="<f8")
     data = data.reshape(npts, nvar)
     return {n: data[:, i] for i, n in enumerate(names)}
 

@@ -58,22 +58,36 @@ def margins(f, t):
     return out, max(abs(z) for z in t)
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    least = None
-    n = 0
-    for case in ("dis_p", "dis_n", "en_p", "en_n"):
-        f, t = load(os.path.join(d, "stb_%s.txt" % case))
+def least_margin(cases):
+    """Least phase margin over the cases {name: (f, T)}, the crossing count and each case's
+    (margin, gain margin or None); a case with no unity crossing counts 180 degrees."""
+    least, n, per = None, 0, {}
+    for case, (f, t) in cases.items():
         pms, tmax = margins(f, t)
         if pms:
-            m = min(pms)
+            m, gm = min(pms), None
             n += len(pms)
         else:
-            m = 180.0
-            print("gain_margin_%s_db = %.4g" % (case, -20 * math.log10(tmax)))
-        print("phase_margin_%s_deg = %.4g" % (case, m))
-        print("loop_gain_lf_%s_db = %.4g" % (case, 20 * math.log10(abs(t[0]))))
+            m, gm = 180.0, -20 * math.log10(tmax)
+        per[case] = (m, gm)
         least = m if least is None else min(least, m)
+    if least is None:
+        fail("no loop gain to judge")
+    return least, n, per
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    cases = {}
+    for case in ("dis_p", "dis_n", "en_p", "en_n"):
+        f, t = load(os.path.join(d, "stb_%s.txt" % case))
+        cases[case] = (f, t)
+        print("loop_gain_lf_%s_db = %.4g" % (case, 20 * math.log10(abs(t[0]))))
+    least, n, per = least_margin(cases)
+    for case, (m, gm) in per.items():
+        print("phase_margin_%s_deg = %.4g" % (case, m))
+        if gm is not None:
+            print("gain_margin_%s_db = %.4g" % (case, gm))
     print("unity_crossings = %d" % n)
     print("phase_margin_deg = %.4g" % least)
 

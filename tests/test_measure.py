@@ -1,0 +1,213 @@
+"""Tests of the measurement code that the benches use."""
+import cmath
+import math
+import os
+import struct
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+
+import noise_post  # noqa: E402
+import ratings  # noqa: E402
+import solsic_bench  # noqa: E402
+import stb_post  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write_raw(path, names, rows):
+    """A binary ngspice raw file of real vectors, as ngspice writes one."""
+    head = ["Title: test", "Date: none", "Plotname: Noise Spectral Density Curves",
+            "Flags: real", "No. Variables: %d" % len(names), "No. Points: %d" % len(rows),
+            "Variables:"]
+    head += ["\t%d\t%s\tvoltage" % (i, n) for i, n in enumerate(names)]
+    with open(path, "wb") as f:
+        f.write(("\n".join(head) + "\nBinary:\n").encode())
+        for r in rows:
+            f.write(struct.pack("<%dd" % len(r), *r))
+
+
+class Tone(unittest.TestCase):
+    def wave(self, amp, deg, f=915e6, periods=8, n=400):
+        t = [k / (n * f) * periods for k in range(n + 1)]
+        v = [amp * math.cos(2 * math.pi * f * x + math.radians(deg)) + 0.05 * math.cos(4 * math.pi * f * x)
+             + 0.2 for x in t]
+        return t, v
+
+    def test_amplitude_and_phase(self):
+        t, v = self.wave(0.3, 40.0)
+        z = solsic_bench.tone(t, v, 915e6, t[0], t[-1])
+        self.assertAlmostEqual(abs(z), 0.3, delta=0.3e-3)
+        self.assertAlmostEqual(math.degrees(cmath.phase(z)), 40.0, delta=0.1)
+
+    def test_negative_phase(self):
+        t, v = self.wave(0.12, -110.0)
+        z = solsic_bench.tone(t, v, 915e6, t[0], t[-1])
+        self.assertAlmostEqual(abs(z), 0.12, delta=0.12e-3)
+        self.assertAlmostEqual(math.degrees(cmath.phase(z)), -110.0, delta=0.1)
+
+    def test_too_few_points_fail(self):
+        t, v = self.wave(0.3, 0.0, n=10)
+        with self.assertRaises(SystemExit):
+            solsic_bench.tone(t, v, 915e6, t[0], t[-1])
+
+
+class NoiseShares(unittest.TestCase):
+    # a device total with two components, a plain resistor with its parts, the two source halves
+    NAMES = ["onoise_spectrum", "onoise_rsp", "onoise_rsp_thermal", "onoise_rsn", "onoise_rsn_thermal",
+             "onoise_n.xcore.xlna.xm1.nsg13_lv_nmos", "onoise_n.xcore.xlna.xm1.nsg13_lv_nmos_idid",
+             "onoise_n.xcore.xlna.xm1.nsg13_lv_nmos_igig", "onoise_n.xcore.xvm.xr1.nr1",
+             "onoise_n.xcore.xvm.xr1.nr1_body"]
+
+    def plot(self, src, lna, vm):
+        p = {"onoise_rsp": [math.sqrt(src / 2)], "onoise_rsp_thermal": [math.sqrt(src / 2)],
+             "onoise_rsn": [math.sqrt(src / 2)], "onoise_rsn_thermal": [math.sqrt(src / 2)],
+             "onoise_n.xcore.xlna.xm1.nsg13_lv_nmos": [math.sqrt(lna)],
+             "onoise_n.xcore.xlna.xm1.nsg13_lv_nmos_idid": [math.sqrt(0.7 * lna)],
+             "onoise_n.xcore.xlna.xm1.nsg13_lv_nmos_igig": [math.sqrt(0.3 * lna)],
+             "onoise_n.xcore.xvm.xr1.nr1": [math.sqrt(vm)], "onoise_n.xcore.xvm.xr1.nr1_body": [math.sqrt(vm)]}
+        p["onoise_spectrum"] = [math.sqrt(src + lna + vm)]
+        return p
+
+    def test_totals_only(self):
+        got = sorted(noise_post.device_totals(self.NAMES))
+        self.assertEqual(got, ["onoise_n.xcore.xlna.xm1.nsg13_lv_nmos", "onoise_n.xcore.xvm.xr1.nr1",
+                               "onoise_rsn", "onoise_rsp"])
+
+    def test_known_shares(self):
+        # enabled: gain down 3 dB (source and LNA halve), the VM adds 0.1
+        dis = noise_post.powers(self.plot(1.0, 0.5, 0.0), 0)
+        en = noise_post.powers(self.plot(0.5, 0.25, 0.1), 0)
+        part, g = noise_post.shares(dis, en)
+        self.assertAlmostEqual(g, 0.5)
+        self.assertAlmostEqual(part["vm"], 0.1 / 0.75)
+        self.assertAlmostEqual(part["lna"], 0.0)
+        self.assertAlmostEqual(part["bench"], 0.0)
+
+    def test_double_count_fails(self):
+        p = self.plot(1.0, 0.5, 0.1)
+        p["onoise_n.xcore.xvm.xr2"] = [math.sqrt(0.1)]
+        with self.assertRaises(SystemExit):
+            noise_post.powers(p, 0)
+
+    def test_missing_source_fails(self):
+        p = self.plot(1.0, 0.5, 0.1)
+        del p["onoise_rsn"], p["onoise_rsn_thermal"]
+        with self.assertRaises(SystemExit):
+            noise_post.powers(p, 0)
+
+    def test_worst_frequency_both_orders(self):
+        low = (noise_post.powers(self.plot(1.0, 0.5, 0.0), 0), noise_post.powers(self.plot(1.0, 0.5, 0.1), 0))
+        high = (noise_post.powers(self.plot(1.0, 0.6, 0.0), 0), noise_post.powers(self.plot(1.0, 0.6, 0.9), 0))
+        for pts in ({860: low, 960: high}, {860: high, 960: low}):
+            (pen, f), nf = noise_post.worst_penalty(pts)
+            self.assertEqual(pts[f], high)
+            self.assertAlmostEqual(pen, 10 * math.log10(2.5 / 1.6))
+            self.assertAlmostEqual(nf, 10 * math.log10(1.6))
+
+    def test_unseen_device(self):
+        devs = [("xcore.xlna.xm1", "lv", "sg13_lv_nmos", [], {}), ("xcore.xvm.xm9", "lv", "sg13_lv_nmos", [], {}),
+                ("xcore.xvm.xc1", "cap", "cap_cmim", [], {})]
+        lost = noise_post.unseen_devices(devs, noise_post.device_totals(self.NAMES))
+        self.assertEqual(lost, ["xcore.xvm.xm9"])
+
+
+class RawFiles(unittest.TestCase):
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "a.raw")
+            write_raw(p, ["frequency", "onoise_spectrum"], [[1e9, 2e-9], [2e9, 3e-9]])
+            v = solsic_bench.read_raw(p)
+            self.assertEqual(list(v["onoise_spectrum"]), [2e-9, 3e-9])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(SystemExit):
+            solsic_bench.read_raw(os.path.join(CASES, "garbled.raw"))
+
+    def test_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            solsic_bench.read_raw(os.path.join(CASES, "no_such.raw"))
+
+    def test_short_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "a.raw")
+            write_raw(p, ["frequency", "onoise_spectrum"], [[1e9, 2e-9]])
+            with open(p, "r+b") as f:
+                f.seek(0, 2)
+                f.truncate(f.tell() - 4)
+            with self.assertRaises(SystemExit):
+                solsic_bench.read_raw(p)
+
+
+class Ratings(unittest.TestCase):
+    def test_worst_both_orders(self):
+        w = {"a": np.array([0.0, 1.0]), "b": np.array([0.0, -0.3]), "c": np.array([0.2, 0.2]), "0": np.zeros(2)}
+        d1 = ("x.m1", "lv", "m", ["a", "b", "c", "0"], {})   # largest a - b: 1.3 V
+        d2 = ("x.m2", "lv", "m", ["c", "c", "0", "0"], {})   # 0.2 V
+        d3 = ("x.m3", "hv", "m", ["a", "0", "0", "0"], {})   # 1.0 V
+        for devs in ([d1, d2, d3], [d3, d2, d1]):
+            peak = ratings.worst_devices(devs, lambda n: w[n])
+            self.assertEqual(peak["lv"][1], "x.m1")
+            self.assertAlmostEqual(peak["lv"][0], 1.3)
+            self.assertAlmostEqual(peak["hv"][0], 1.0)
+
+    def test_three_terminals_fail(self):
+        w = {"a": np.zeros(2)}
+        with self.assertRaises(SystemExit):
+            ratings.worst_devices([("x.m1", "lv", "m", ["a", "a", "a"], {})], lambda n: w[n])
+
+
+class Stability(unittest.TestCase):
+    @staticmethod
+    def loop(a0, poles):
+        f = [10e6 * 10 ** (k / 50.0) for k in range(171)]
+        t = []
+        for x in f:
+            z = complex(a0)
+            for p in poles:
+                z /= 1 + 1j * x / p
+            t.append(z)
+        return f, t
+
+    def test_two_pole_margin(self):
+        # |T| = 1 where the first pole is far below: margin 180 - 90 - atan(fc / p2)
+        f, t = self.loop(100.0, [10e6 / 10, 2e9])
+        pms, _ = stb_post.margins(f, t)
+        self.assertEqual(len(pms), 1)
+        fc = 1e6 * math.sqrt(100.0 ** 2 - 1)
+        x = fc
+        for _ in range(20):
+            x = 1e6 * math.sqrt(100.0 ** 2 / (1 + (x / 2e9) ** 2) - 1)
+        expect = 180 - math.degrees(math.atan(x / 1e6)) - math.degrees(math.atan(x / 2e9))
+        self.assertAlmostEqual(pms[0], expect, delta=0.5)
+
+    def test_least_both_orders(self):
+        good = self.loop(100.0, [1e6, 20e9])
+        bad = self.loop(30.0, [3e6, 0.1e9, 0.1e9])
+        m_bad = stb_post.margins(*bad)[0][0]
+        self.assertLess(m_bad, 45)
+        self.assertGreater(stb_post.margins(*good)[0][0], 80)
+        for cases in ({"a": good, "b": bad}, {"a": bad, "b": good}):
+            least, n, per = stb_post.least_margin(cases)
+            self.assertEqual(n, 2)
+            self.assertAlmostEqual(least, m_bad)
+
+    def test_no_crossing_is_180(self):
+        f, t = self.loop(0.5, [1e9])
+        least, n, per = stb_post.least_margin({"a": (f, t)})
+        self.assertEqual((least, n), (180.0, 0))
+        self.assertAlmostEqual(per["a"][1], -20 * math.log10(0.5), delta=0.01)
+
+    def test_positive_feedback_fails(self):
+        f, t = self.loop(-3.0, [1e9])
+        with self.assertRaises(SystemExit):
+            stb_post.margins(f, t)
+
+
+if __name__ == "__main__":
+    unittest.main()
