@@ -1,10 +1,11 @@
 # solsic: receive front end (LNA + carrier self-interference canceller), IHP SG13G2.
 #   make          netlists, then the whole circuit at tt, 915 MHz: trim, transient, cancellation
-#   make check    what CI runs: netlists from source, then signoff run on each configuration
+#   make test     tests of the measurement code
+#   make check    what CI runs: netlists from source, tests, then signoff run on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := lna cdiv hvbuf ppf vm bias
+CELLS      := lna cmfeed cdiv hvbuf ppf vm bias vmbias
 NETDIR     := build/netlist
 # the kit's xschemrc reads PDK; design/ holds the project's own sub-cell symbols
 export PDK := ihp-sg13g2

@@ -1,37 +1,41 @@
-"""Carrier cancellation at one frequency (benches cancel_860, cancel_915, cancel_960).
-
-Specification, Definitions, Cancellation: -20 dBm at the RX port, 1.5 V peak tap per side,
-interference phase against the tap. Until the model exists the divider step and code come from a
-trim search over simulated canceller gains at this corner and sample (benches/trim.py). The figure
-is the best of the transient at the selected code and .ac at the selected code and +-1 LSB on each
-axis; both refer to the canceller enabled at zero magnitude with the same step, interference and tap.
-Prints cancel_db, its transient and .ac parts apart, the code, the step and the tap pin amplitude.
-"""
+"""Carrier cancellation at one frequency (benches cancel_860, cancel_915, cancel_960)."""
 import argparse
 import math
 
 from solsic_bench import Env, figure, log, fail, read_wrdata, tone, db, rx_emf_peak_per_side
 from trim import Trim
 
-SETTLE_PERIODS = 12
-MEASURE_PERIODS = 8
+# Periods of the transient; its residue is read over the last WINDOW periods and must have stopped
+# moving against the WINDOW before (SETTLED, relative), else the run is made twice as long, once.
+PERIODS = 36
+WINDOW = 6
+SETTLED = 0.03
 
 
 def transient(env, name, f, d, i, q, vtap, vrx, phrx):
+    """Output and tap pin phasors over the last window, and the output's relative change from the
+    window before; a run that has not settled is repeated twice as long, once."""
     T = 1.0 / f
-    tstop = (SETTLE_PERIODS + MEASURE_PERIODS) * T
-    data = name + ".txt"
-    ctl = ("save out_p out_n tap_p\n"
-           "tran %g %g 0 %g\n" % (T / 50, tstop, T / 40) +
-           "wrdata %s v(out_p) v(out_n) v(tap_p)\n" % data +
-           "echo \"RES done 1\"\n")
-    params = {"frf": f, "sic": 1, "dstep": d, "icode": i, "qcode": q,
-              "vtap": vtap, "vrx": vrx, "phrx": phrx}
-    env.run(name, env.deck(name, params, ctl))
-    t, (op, on, tp) = read_wrdata(env.dir + "/" + data, 3)
-    t0, t1 = SETTLE_PERIODS * T, tstop
-    vo = [a - b for a, b in zip(op, on)]
-    return tone(t, vo, f, t0, t1), tone(t, tp, f, t0, t1)
+    for periods in (PERIODS, 2 * PERIODS):
+        tstop = periods * T
+        data = name + ".txt"
+        ctl = ("save out_p out_n tap_p\n"
+               "tran %g %g 0 %g\n" % (T / 50, tstop, T / 40) +
+               "wrdata %s v(out_p) v(out_n) v(tap_p)\n" % data +
+               "echo \"RES done 1\"\n")
+        params = {"frf": f, "sic": 1, "dstep": d, "icode": i, "qcode": q,
+                  "vtap": vtap, "vrx": vrx, "phrx": phrx}
+        env.run(name, env.deck(name, params, ctl))
+        t, (op, on, tp) = read_wrdata(env.dir + "/" + data, 3)
+        vo = [a - b for a, b in zip(op, on)]
+        last = tone(t, vo, f, tstop - WINDOW * T, tstop)
+        before = tone(t, vo, f, tstop - 2 * WINDOW * T, tstop - WINDOW * T)
+        moved = abs(last - before) / abs(last)
+        log("%s: %d periods, output moved %.2f%% over the last window" % (name, periods, 100 * moved))
+        if moved <= SETTLED:
+            return last, tone(t, tp, f, tstop - WINDOW * T, tstop), moved
+    fail("%s: the output still moved %.1f%% between the last two windows of %d periods"
+         % (name, 100 * moved, WINDOW))
 
 
 def main():
@@ -53,8 +57,8 @@ def main():
     vtap = tr.tap_emf(d)
     phrx = tr.rx_phase(d)
     vrx = rx_emf_peak_per_side(a.power)
-    ref_o, ref_pin = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx)
-    sel_o, sel_pin = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx)
+    ref_o, ref_pin, ref_moved = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx)
+    sel_o, sel_pin, sel_moved = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx)
     tran_db = db(abs(ref_o)) - db(abs(sel_o))
     figure("cancel_db", max(tran_db, ac_best))
     figure("cancel_tran_db", tran_db)
@@ -67,6 +71,7 @@ def main():
     figure("tap_pin_v", abs(sel_pin))
     figure("ref_out_mv", 1e3 * abs(ref_o))
     figure("ac_batches", tr.batches)
+    figure("tran_moved_pct", 100 * max(ref_moved, sel_moved))
 
 
 if __name__ == "__main__":

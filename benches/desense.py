@@ -1,12 +1,4 @@
-"""Gain desensitization of a small tone under a cancelled carrier (bench desense).
-
-Specification, Definitions, Desensitization: carrier 920 MHz at -25 dBm, tap 1.5 V peak, code
-selected for it (trim search at this corner and sample, benches/trim.py; interference phase 160
-degrees against the tap, the Definitions leaving it free); a -60 dBm tone at 940 MHz. The pair
-shares a 50 ns period. Desensitization = tone gain with neither carrier nor tap, minus tone gain
-with both, at the same code and step, in dB, from transients over a whole 50 ns period after
-SETTLE_NS of settling.
-"""
+"""Gain desensitization of a small tone under a cancelled carrier (bench desense)."""
 from solsic_bench import Env, figure, log, read_wrdata, tone, db, rx_emf_peak_per_side
 from trim import Trim
 

@@ -1,15 +1,5 @@
-* Surroundings of solsic_core shared by every bench (Definitions of the specification):
-*  - RX port: two 50 ohm halves in antiphase (100 ohm differential), each through an off-core DC
-*    block (47 pF ideal, -j3.7 ohm at 915 MHz: the LNA input sits at its own DC, and the block
-*    charges within the start-up time) and the off-core matching coil; the carrier EMF per side
-*    is vrx (peak) at frf with phase phrx (degrees) against the tap; an optional small tone (vtone
-*    at ftone) rides on the same halves.
-*  - Tap: two 50 ohm sources in antiphase, EMF vtap peak per side (set so each pin reaches 1.5 V).
-*  - ibias: ideal 100 uA source behind 50 ohm into the pin.
-*  - Next stage's load on each output (200 fF || 10 kohm to its bias, vnext).
-*  - Static pins from integer parameters: dstep (0..31), icode and qcode (-63..63, sign-magnitude:
-*    a negative code sets the sign bit), sic (0/1).
-* AC magnitudes: arx (RX EMF per side), atap (tap EMF per side); the n halves run in antiphase.
+* Surroundings of solsic_core shared by every bench
+* The n halves of the RX port and the tap run in antiphase; a negative code sets the sign bit.
 .include design/offcore/coil.spice
 .include design/offcore/nextstage_load.spice
 
@@ -22,8 +12,8 @@ Vvddh vddh 0 {vddh}
 Ibias 0 nib {ibias}
 Rib nib ibias 50
 
-* RX port halves: carrier and tone EMFs in series, then 50 ohm (the port), the DC block and the
-* coil to the core's rx pin.
+* RX port halves: carrier and tone EMFs in series, then 50 ohm (the port), an ideal 47 pF DC block
+* (the LNA input sits at its own DC) and the coil to the core's rx pin.
 Vrxp erxp 0 dc 0 ac {arx} {phrx} sin(0 {vrx} {frf} 0 0 {phrx})
 Vtnp etnp erxp dc 0 sin(0 {vtone} {ftone} 0 0 0)
 Rsp etnp portp 50

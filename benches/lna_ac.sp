@@ -1,11 +1,5 @@
 lna_ac: LNA gain into the next stage's load, S11, Norton current, gain step with the canceller
-* Specification, Definitions, LNA gain: differential voltage across the load over half the RX
-* source's differential EMF (the matched-port voltage), coil included, least over 860-960 MHz in
-* 5 MHz steps, with the canceller disabled and with it enabled at full code on both axes (tap
-* source at zero). Also (design review): i_norton_ma, the current the VM must sink per side at
-* -20 dBm with out AC-shorted (R1), and gain_step_db, the gain change from sic_en low to high at
-* zero and at full code (R7). With arx = 1 per side the differential EMF is 2 V, so the gain is
-* |v(out_p) - v(out_n)| / 1 V.
+* With arx = 1 per side the differential EMF is 2 V, so the gain is |v(out_p) - v(out_n)| / 1 V.
 .include design/solsic_core.spice
 .include benches/harness.inc
 .param arx=1

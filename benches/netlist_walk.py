@@ -1,14 +1,9 @@
-"""Flattening of the solsic netlists: every kit device of the core with its flat name and nets.
-
-Reads the .subckt definitions of the cell netlists (following .include) and of the core, then
-expands the core instance of benches/harness.inc the way ngspice names things: an instance x2 inside
-x1 is x1.x2, an inner net n of x1.x2 is x1.x2.n, a port takes its parent's net.
-"""
+"""Flattening of the solsic netlists: every kit device of the core with its flat name and nets."""
 import os
 import re
 
 KIT = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv",
-       "rppd": "res", "cap_cmim": "cap"}
+       "rppd": "res", "cap_cmim": "cap", "inductor3": "ind"}
 
 
 def _lines(path, seen=None):

@@ -1,10 +1,4 @@
-"""Post script of the plain decks: fail the run when ngspice did not converge on an operating point.
-
-ngspice falls back to a 'transient operating point' when gmin and source stepping both fail, and
-goes on without an error; the figures of such a run are not the circuit's. This reads the run's log
-($SIGNOFF_DIR/run.log) and exits 1 on that fallback or on a failed stepping sequence, printing
-op_checked = 1 otherwise. With --then SCRIPT it runs the bench's own post script afterwards.
-"""
+"""Post script of the plain decks: fail the run when ngspice did not converge on an operating point."""
 import os
 import re
 import runpy

@@ -1,8 +1,4 @@
 power: total supply power at the typical corner, full code, 1.5 V tap, 915 MHz, -20 dBm
-* Specification, Definitions, Power: average of vdd x I(vdd) + vddh x I(vddh) over whole carrier
-* periods at the typical corner, full code on both axes, least attenuating step, 1.5 V peak tap per
-* side, 915 MHz, -20 dBm interference. The tap EMF is first set from an .ac run so that the pin
-* reaches 1.5 V; the transient runs 12 periods and the last 8 are averaged.
 .include design/solsic_core.spice
 .include benches/harness.inc
 .param icode=63 qcode=63 dstep=0 sic=1 frf=915e6 vrx=0.0447214

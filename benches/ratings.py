@@ -1,12 +1,4 @@
-"""Ratings (Specification, Definitions, Ratings): the largest voltage between any two terminals
-(gate, drain, source, bulk) of every MOS device of the core, over a transient at 915 MHz with the
-1.5 V peak tap per side and -20 dBm interference, in three states: least attenuating step with full
-code on both axes, most attenuating step with full code, and the canceller disabled.
-
-Every MOS device is found by flattening the cell netlists and the core (benches/netlist_walk.py);
-the count is printed, and a device whose nets are missing from the simulation stops the bench.
-Prints lv_peak_v and hv_peak_v (worst over the states) and the same per state.
-"""
+"""Ratings: the largest voltage between any two terminals of every MOS device, over three transients."""
 import numpy as np
 
 from solsic_bench import Env, figure, log, fail, phasor, echo_complex, rx_emf_peak_per_side, read_raw
@@ -15,7 +7,24 @@ from solsic_bench import CORE as CORE_PATH
 
 F = 915e6
 PERIODS = 10          # the last 5 are read (steady state)
+# The buffer's followers: their least current over the measured periods against the quiescent
+# current at t = 0, where the sources start from zero.
+FOLLOWERS = ["@n.xcore.xhvbuf.xmfp.nsg13_hv_nmos[ids]", "@n.xcore.xhvbuf.xmfn.nsg13_hv_nmos[ids]"]
 STATES = [("step0", 0, 63, 63, 1), ("step31", 31, 63, 63, 1), ("disabled", 0, 63, 63, 0)]
+
+
+def follower_floor(col, sel, probes):
+    """Least ratio of a follower's current over the window to its quiescent current."""
+    worst = None
+    for p in probes:
+        if p not in col:
+            fail("follower current %s is not in the simulation" % p)
+        i = col[p]
+        if not i[0] > 0:
+            fail("follower %s carries no quiescent current" % p)
+        r = float(np.min(i[sel])) / float(i[0])
+        worst = r if worst is None else min(worst, r)
+    return worst
 
 
 def worst_devices(devs, wave):
@@ -49,12 +58,14 @@ def main():
         vtap = 1.5 / abs(phasor(res, "P"))
         T = 1 / F
         p = dict(base, vtap=vtap, vrx=vrx)
-        ctl = ("save " + " ".join(nets) + "\n" +
+        probes = FOLLOWERS if tag == "step0" else []
+        ctl = ("save " + " ".join(nets + probes) + "\n" +
                "tran %g %g 0 %g\n" % (T / 50, PERIODS * T, T / 50) +
                "write rat_%s.raw\necho \"RES done 1\"\n" % tag)
         env.run("rat_" + tag, env.deck("ratings " + tag, p, ctl))
         vecs = read_raw("%s/rat_%s.raw" % (env.dir, tag))
-        col = {(nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm): x for nm, x in vecs.items()}
+        # ngspice writes node voltages as v(net) and saved device currents as i(@device[ids])
+        col = {(nm[2:-1] if nm[:2] in ("v(", "i(") and nm.endswith(")") else nm): x for nm, x in vecs.items()}
         if "time" not in col:
             fail("no time vector in the raw file")
         sel = col["time"] >= (PERIODS - 5) * T
@@ -66,6 +77,8 @@ def main():
                 fail("net %s of a MOS device is not in the simulation" % n)
             return col[n][sel]
         peak = worst_devices(devs, wave)
+        if probes:
+            figure("hvbuf_imin_ratio", follower_floor(col, sel, probes))
         for kind in ("lv", "hv"):
             log("ratings %s: %s peak %.3f V at %s" % (tag, kind, peak[kind][0], peak[kind][1]))
             figure("%s_peak_%s_v" % (kind, tag), peak[kind][0])

@@ -1,12 +1,4 @@
-"""Shared plumbing of the solsic command benches (cancel, desense, ratings, area).
-
-Each bench builds plain ngspice decks from the corner header and cell netlist that signoff hands
-over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the hand-written core (design/solsic_core.spice) and the
-bench harness (benches/harness.inc), runs them one thread each in $SIGNOFF_DIR, and reads back the
-lines that the decks echo as "RES <key> <value>". Any simulation error, a non-converged operating
-point, a missing result or a value that is not a number stops the bench with a non-zero exit.
-Figures go to standard output as "name = number"; everything else goes to standard error.
-"""
+"""Shared plumbing of the solsic command benches."""
 import cmath
 import math
 import os

@@ -1,11 +1,4 @@
-"""Post script of lna_stb: phase margin at every unity crossing of the four loop gains it wrote.
-
-Reads stb_{dis,en}_{p,n}.txt (frequency, Re T, Im T) from $SIGNOFF_DIR. The phase is unwrapped
-from 10 MHz, where the loop gain of this negative-feedback loop lies near 0 degrees; the phase
-margin at a crossing is 180 + phase, interpolated at |T| = 1 on a log-frequency axis. A loop gain
-that never reaches unity gives 180 and its gain margin (-20 log of the largest |T|). Prints
-phase_margin_deg (least of all), the crossing count and the per-case margins.
-"""
+"""Post script of lna_stb: phase margin at every unity crossing of the LNA and common-mode loop gains."""
 import cmath
 import math
 import os
@@ -79,7 +72,7 @@ def least_margin(cases):
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     cases = {}
-    for case in ("dis_p", "dis_n", "en_p", "en_n"):
+    for case in ("dis_p", "dis_n", "en_p", "en_n", "cm_en", "cm_dis"):
         f, t = load(os.path.join(d, "stb_%s.txt" % case))
         cases[case] = (f, t)
         print("loop_gain_lf_%s_db = %.4g" % (case, 20 * math.log10(abs(t[0]))))

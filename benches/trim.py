@@ -1,15 +1,4 @@
-"""Trim search of the canceller code at one corner and sample (used until the model exists).
-
-All decisions come from full-circuit .ac simulations at the carrier frequency through the signoff
-header and netlist. Per divider step d, a calibration run (tap source only, code 0) gives the tap
-pin phasor P(d) per volt of EMF and the divider node X(d); from it the tap EMF is set so that the
-pin reaches 1.5 V and the RX EMF phase so that the interference sits at phi against the tap pin.
-Each code (i, q) at that step is then one .ac run with both sources so set; its output
-O = v(out_p) - v(out_n) is the carrier phasor at the LNA output.
-Search: at step 0, the full-scale codes give a linear estimate of the vector; the most attenuating
-step that still holds it within 63 LSB (from |X/P|, binary search over the monotonic divider) is
-chosen; then a count-limited local search over the codes at that step moves to the least |O|.
-"""
+"""Trim search of the canceller code at one corner and sample, until the model picks the code."""
 import cmath
 import math
 

@@ -1,20 +1,4 @@
-"""VM coverage and twofold linearity margin at this corner (the project's rows vm_coverage and
-vm_twofold; second design review, case 1).
-
-At the least attenuating step (dstep 0) with the 1.5 V tap, out AC-shorted (1 uF through 0 V
-probes, the DC point unchanged), .ac at 860, 915 and 960 MHz:
-  i_N          the LNA's Norton current at -20 dBm (RX source on, tap off, code 0), per side peak;
-  i_fs(axis)   the current the axis delivers into out at full code (tap on, RX off), per side peak.
-R11 (gate load with code): v(gi_p)/v(b_p) and v(gq_p)/v(b_p) at 915 MHz, code 0 against full code on
-both axes; gate_load_pct and gate_load_deg print the larger change of the two axes.
-I_tail per axis is 63 times the current of the LSB unit's four tail sinks at code 0 (every unit is
-the same instance of vm_unit; under mismatch this reads the LSB unit only).
-  coverage_db   = 20 log10(min over axes of i_fs / (1.1 i_N)), the least over frequency
-                  (architecture: full scale on the weaker axis >= 1.1 i_N at step 0);
-  twofold_ratio = I_tail / (4 max over axes of i_fs), the least over frequency
-                  (the specification's twofold linearity margin: per-side current within a quarter
-                  of the tail on the stronger axis).
-"""
+"""VM coverage and twofold linearity margin at the least attenuating step."""
 from solsic_bench import Env, figure, log, echo_complex, echo_real, phasor, need, rx_emf_peak_per_side
 
 FREQS = (860e6, 915e6, 960e6)

@@ -37,11 +37,11 @@ C {sg13g2_pr/rppd.sym} -700 -300 0 0 {name=Rxp w=0.5u l=196u model=rppd spicepre
 C {lab_pin.sym} -700 -330 0 1 {name=l20 lab=x_p}
 C {lab_pin.sym} -700 -270 0 1 {name=l21 lab=vbx}
 T {Rx: rppd 0.5u x 196u, ~100 kohm: DC bias of x at vbx; >> |Zx| ~90 ohm at step 0 (loss < 0.1 deg)} -640 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -700 -700 0 0 {name=Cb0p model=cap_cmim w=20.16u l=20.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 -700 0 0 {name=Cb0p model=cap_cmim w=21.4u l=21.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -700 -730 0 1 {name=l22 lab=x_p}
 C {lab_pin.sym} -700 -670 0 1 {name=l23 lab=d0_p}
-T {Cb1..Cb4: 2..16 x Cu, unit 21.62u sq ~705 fF (unit copies match); Metal5 plate on the switch side.
-Cb0 (LSB): 20.16u sq ~613 fF = 0.87 Cu: evens the first two steps (largest steps of a shunt divider)} -640 -720 0 0 0.2 0.2 {}
+T {Cb1..Cb4: 2..16 x Cu, unit 22.95u sq ~790 fF (unit copies match); 12% above the first cut's, for the class-AB
+follower's larger input; Metal5 plate on the switch side. Cb0 (LSB): 21.4u sq ~687 fF = 0.87 Cu: evens the first two steps} -640 -720 0 0 0.2 0.2 {}
 C {capa.sym} -580 -640 0 0 {name=Cbp0p value=5.7f}
 C {lab_pin.sym} -580 -670 0 1 {name=l24 lab=d0_p}
 C {lab_pin.sym} -580 -610 0 1 {name=l25 lab=vss}
@@ -63,7 +63,7 @@ C {lab_pin.sym} -720 -380 0 0 {name=l33 lab=g0}
 C {lab_pin.sym} -680 -410 0 1 {name=l34 lab=vbx}
 C {lab_pin.sym} -680 -380 0 1 {name=l35 lab=vgr}
 T {Mg: hv pmos 1u/0.5u: opens Rd while its switch is on, so vbx carries no current at any step} -640 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -700 0 0 {name=Cb1p model=cap_cmim w=21.625u l=21.625u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -700 0 0 {name=Cb1p model=cap_cmim w=22.95u l=22.95u m=2 spiceprefix=X}
 C {lab_pin.sym} -400 -730 0 1 {name=l36 lab=x_p}
 C {lab_pin.sym} -400 -670 0 1 {name=l37 lab=d1_p}
 T {bit 1: 2 unit copies of Cu} -340 -720 0 0 0.2 0.2 {}
@@ -87,7 +87,7 @@ C {lab_pin.sym} -420 -380 0 0 {name=l47 lab=g1}
 C {lab_pin.sym} -380 -410 0 1 {name=l48 lab=vbx}
 C {lab_pin.sym} -380 -380 0 1 {name=l49 lab=vgr}
 T {as Mg0: carries no current, one size serves every bit} -340 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -700 0 0 {name=Cb2p model=cap_cmim w=21.625u l=21.625u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -700 0 0 {name=Cb2p model=cap_cmim w=22.95u l=22.95u m=4 spiceprefix=X}
 C {lab_pin.sym} -100 -730 0 1 {name=l50 lab=x_p}
 C {lab_pin.sym} -100 -670 0 1 {name=l51 lab=d2_p}
 T {bit 2: 4 unit copies of Cu} -40 -720 0 0 0.2 0.2 {}
@@ -111,7 +111,7 @@ C {lab_pin.sym} -120 -380 0 0 {name=l61 lab=g2}
 C {lab_pin.sym} -80 -410 0 1 {name=l62 lab=vbx}
 C {lab_pin.sym} -80 -380 0 1 {name=l63 lab=vgr}
 T {as Mg0: carries no current, one size serves every bit} -40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=Cb3p model=cap_cmim w=21.625u l=21.625u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=Cb3p model=cap_cmim w=22.95u l=22.95u m=8 spiceprefix=X}
 C {lab_pin.sym} 200 -730 0 1 {name=l64 lab=x_p}
 C {lab_pin.sym} 200 -670 0 1 {name=l65 lab=d3_p}
 T {bit 3: 8 unit copies of Cu} 260 -720 0 0 0.2 0.2 {}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 180 -380 0 0 {name=l75 lab=g3}
 C {lab_pin.sym} 220 -410 0 1 {name=l76 lab=vbx}
 C {lab_pin.sym} 220 -380 0 1 {name=l77 lab=vgr}
 T {as Mg0: carries no current, one size serves every bit} 260 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -700 0 0 {name=Cb4p model=cap_cmim w=21.625u l=21.625u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -700 0 0 {name=Cb4p model=cap_cmim w=22.95u l=22.95u m=16 spiceprefix=X}
 C {lab_pin.sym} 500 -730 0 1 {name=l78 lab=x_p}
 C {lab_pin.sym} 500 -670 0 1 {name=l79 lab=d4_p}
 T {bit 4: 16 unit copies of Cu} 560 -720 0 0 0.2 0.2 {}
@@ -175,7 +175,7 @@ C {sg13g2_pr/rppd.sym} -700 600 0 0 {name=Rxn w=0.5u l=196u model=rppd spicepref
 C {lab_pin.sym} -700 570 0 1 {name=l98 lab=x_n}
 C {lab_pin.sym} -700 630 0 1 {name=l99 lab=vbx}
 T {as on the p side} -640 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -700 200 0 0 {name=Cb0n model=cap_cmim w=20.16u l=20.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 200 0 0 {name=Cb0n model=cap_cmim w=21.4u l=21.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -700 170 0 1 {name=l100 lab=x_n}
 C {lab_pin.sym} -700 230 0 1 {name=l101 lab=d0_n}
 T {as on the p side} -640 180 0 0 0.2 0.2 {}
@@ -199,7 +199,7 @@ C {lab_pin.sym} -720 520 0 0 {name=l111 lab=g0}
 C {lab_pin.sym} -680 490 0 1 {name=l112 lab=vbx}
 C {lab_pin.sym} -680 520 0 1 {name=l113 lab=vgr}
 T {as on the p side} -640 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=Cb1n model=cap_cmim w=21.625u l=21.625u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=Cb1n model=cap_cmim w=22.95u l=22.95u m=2 spiceprefix=X}
 C {lab_pin.sym} -400 170 0 1 {name=l114 lab=x_n}
 C {lab_pin.sym} -400 230 0 1 {name=l115 lab=d1_n}
 T {as on the p side} -340 180 0 0 0.2 0.2 {}
@@ -223,7 +223,7 @@ C {lab_pin.sym} -420 520 0 0 {name=l125 lab=g1}
 C {lab_pin.sym} -380 490 0 1 {name=l126 lab=vbx}
 C {lab_pin.sym} -380 520 0 1 {name=l127 lab=vgr}
 T {as on the p side} -340 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=Cb2n model=cap_cmim w=21.625u l=21.625u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=Cb2n model=cap_cmim w=22.95u l=22.95u m=4 spiceprefix=X}
 C {lab_pin.sym} -100 170 0 1 {name=l128 lab=x_n}
 C {lab_pin.sym} -100 230 0 1 {name=l129 lab=d2_n}
 T {as on the p side} -40 180 0 0 0.2 0.2 {}
@@ -247,7 +247,7 @@ C {lab_pin.sym} -120 520 0 0 {name=l139 lab=g2}
 C {lab_pin.sym} -80 490 0 1 {name=l140 lab=vbx}
 C {lab_pin.sym} -80 520 0 1 {name=l141 lab=vgr}
 T {as on the p side} -40 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cb3n model=cap_cmim w=21.625u l=21.625u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cb3n model=cap_cmim w=22.95u l=22.95u m=8 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 1 {name=l142 lab=x_n}
 C {lab_pin.sym} 200 230 0 1 {name=l143 lab=d3_n}
 T {as on the p side} 260 180 0 0 0.2 0.2 {}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 180 520 0 0 {name=l153 lab=g3}
 C {lab_pin.sym} 220 490 0 1 {name=l154 lab=vbx}
 C {lab_pin.sym} 220 520 0 1 {name=l155 lab=vgr}
 T {as on the p side} 260 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=Cb4n model=cap_cmim w=21.625u l=21.625u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=Cb4n model=cap_cmim w=22.95u l=22.95u m=16 spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l156 lab=x_n}
 C {lab_pin.sym} 500 230 0 1 {name=l157 lab=d4_n}
 T {as on the p side} 560 180 0 0 0.2 0.2 {}

@@ -18,7 +18,6 @@ L 4 -140 20 -120 20 {}
 L 4 120 -100 140 -100 {}
 L 4 120 -60 140 -60 {}
 L 4 -140 80 -120 80 {}
-L 4 -140 120 -120 120 {}
 L 4 0 -160 0 -140 {}
 L 4 0 140 0 160 {}
 B 5 -142.5 -102.5 -137.5 -97.5 {name=rx_p dir=in}
@@ -28,7 +27,6 @@ B 5 -142.5 17.5 -137.5 22.5 {name=fb_n dir=inout}
 B 5 137.5 -102.5 142.5 -97.5 {name=out_p dir=out}
 B 5 137.5 -62.5 142.5 -57.5 {name=out_n dir=out}
 B 5 -142.5 77.5 -137.5 82.5 {name=vbp dir=in}
-B 5 -142.5 117.5 -137.5 122.5 {name=vbf dir=in}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 T {@symname} -40 -20 0 0 0.3 0.3 {}
@@ -40,6 +38,5 @@ T {fb_n} -115 12 0 0 0.15 0.15 {}
 T {out_p} 80 -108 0 0 0.15 0.15 {}
 T {out_n} 80 -68 0 0 0.15 0.15 {}
 T {vbp} -115 72 0 0 0.15 0.15 {}
-T {vbf} -115 112 0 0 0.15 0.15 {}
 T {vdd} 5 -135 0 0 0.15 0.15 {}
 T {vss} 5 120 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ E {}
 T {vm: Cartesian vector modulator, sign + 6 bits per axis. Per axis 63 equal vm_unit instances (separate instances, so
 mismatch acts per unit) in binary slices of 1, 2, 4, 8, 16, 32 units (mag0 is the 1-unit slice); all slices of an axis share its
 gates and out_p/out_n. Each slice's tail-gate nets (ts straight, tc crossed) come from its vm_slice_ctl.
-Full code: 63 x 206 uA = 13 mA per axis at tt; DC into out is 6.5 mA per side per axis at every code (R3).} -1200 -1000 0 0 0.3 0.3 {}
+Full code: 63 x 189 uA = 11.9 mA per axis at tt; DC into out is 6 mA per side per axis at every code (R3).} -1200 -1000 0 0 0.3 0.3 {}
 T {axis I} -900 -780 0 0 0.4 0.4 {}
 C {vm_slice_ctl.sym} -900 -700 0 0 {name=xci0}
 C {lab_pin.sym} -960 -820 0 0 {name=p1 lab=i_mag0}
@@ -26,7 +26,7 @@ C {lab_pin.sym} -440 -730 0 1 {name=p12 lab=out_n}
 C {lab_pin.sym} -560 -670 0 0 {name=p13 lab=i_ts0}
 C {lab_pin.sym} -560 -640 0 0 {name=p14 lab=i_tc0}
 C {lab_pin.sym} -440 -640 0 1 {name=p15 lab=vss}
-T {slice 0: 1 unit (206 uA at full)} -420 -800 0 0 0.2 0.2 {}
+T {slice 0: 1 unit (189 uA at full)} -420 -800 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} -900 -280 0 0 {name=xci1}
 C {lab_pin.sym} -960 -400 0 0 {name=p16 lab=i_mag1}
 C {lab_pin.sym} -960 -370 0 0 {name=p17 lab=i_sgn}
@@ -44,7 +44,7 @@ C {lab_pin.sym} -440 -310 0 1 {name=p27 lab=out_n}
 C {lab_pin.sym} -560 -250 0 0 {name=p28 lab=i_ts1}
 C {lab_pin.sym} -560 -220 0 0 {name=p29 lab=i_tc1}
 C {lab_pin.sym} -440 -220 0 1 {name=p30 lab=vss}
-T {slice 1: 2 units (412 uA at full)} -420 -380 0 0 0.2 0.2 {}
+T {slice 1: 2 units (378 uA at full)} -420 -380 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} -900 140 0 0 {name=xci2}
 C {lab_pin.sym} -960 20 0 0 {name=p31 lab=i_mag2}
 C {lab_pin.sym} -960 50 0 0 {name=p32 lab=i_sgn}
@@ -62,7 +62,7 @@ C {lab_pin.sym} -440 110 0 1 {name=p42 lab=out_n}
 C {lab_pin.sym} -560 170 0 0 {name=p43 lab=i_ts2}
 C {lab_pin.sym} -560 200 0 0 {name=p44 lab=i_tc2}
 C {lab_pin.sym} -440 200 0 1 {name=p45 lab=vss}
-T {slice 2: 4 units (824 uA at full)} -420 40 0 0 0.2 0.2 {}
+T {slice 2: 4 units (756 uA at full)} -420 40 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} -900 560 0 0 {name=xci3}
 C {lab_pin.sym} -960 440 0 0 {name=p46 lab=i_mag3}
 C {lab_pin.sym} -960 470 0 0 {name=p47 lab=i_sgn}
@@ -80,7 +80,7 @@ C {lab_pin.sym} -440 530 0 1 {name=p57 lab=out_n}
 C {lab_pin.sym} -560 590 0 0 {name=p58 lab=i_ts3}
 C {lab_pin.sym} -560 620 0 0 {name=p59 lab=i_tc3}
 C {lab_pin.sym} -440 620 0 1 {name=p60 lab=vss}
-T {slice 3: 8 units (1648 uA at full)} -420 460 0 0 0.2 0.2 {}
+T {slice 3: 8 units (1512 uA at full)} -420 460 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} -900 980 0 0 {name=xci4}
 C {lab_pin.sym} -960 860 0 0 {name=p61 lab=i_mag4}
 C {lab_pin.sym} -960 890 0 0 {name=p62 lab=i_sgn}
@@ -98,7 +98,7 @@ C {lab_pin.sym} -440 950 0 1 {name=p72 lab=out_n}
 C {lab_pin.sym} -560 1010 0 0 {name=p73 lab=i_ts4}
 C {lab_pin.sym} -560 1040 0 0 {name=p74 lab=i_tc4}
 C {lab_pin.sym} -440 1040 0 1 {name=p75 lab=vss}
-T {slice 4: 16 units (3296 uA at full)} -420 880 0 0 0.2 0.2 {}
+T {slice 4: 16 units (3024 uA at full)} -420 880 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} -900 1400 0 0 {name=xci5}
 C {lab_pin.sym} -960 1280 0 0 {name=p76 lab=i_mag5}
 C {lab_pin.sym} -960 1310 0 0 {name=p77 lab=i_sgn}
@@ -116,7 +116,7 @@ C {lab_pin.sym} -440 1370 0 1 {name=p87 lab=out_n}
 C {lab_pin.sym} -560 1430 0 0 {name=p88 lab=i_ts5}
 C {lab_pin.sym} -560 1460 0 0 {name=p89 lab=i_tc5}
 C {lab_pin.sym} -440 1460 0 1 {name=p90 lab=vss}
-T {slice 5: 32 units (6592 uA at full)} -420 1300 0 0 0.2 0.2 {}
+T {slice 5: 32 units (6048 uA at full)} -420 1300 0 0 0.2 0.2 {}
 T {axis Q} 700 -780 0 0 0.4 0.4 {}
 C {vm_slice_ctl.sym} 700 -700 0 0 {name=xcq0}
 C {lab_pin.sym} 640 -820 0 0 {name=p91 lab=q_mag0}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1160 -730 0 1 {name=p102 lab=out_n}
 C {lab_pin.sym} 1040 -670 0 0 {name=p103 lab=q_ts0}
 C {lab_pin.sym} 1040 -640 0 0 {name=p104 lab=q_tc0}
 C {lab_pin.sym} 1160 -640 0 1 {name=p105 lab=vss}
-T {slice 0: 1 unit (206 uA at full)} 1180 -800 0 0 0.2 0.2 {}
+T {slice 0: 1 unit (189 uA at full)} 1180 -800 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} 700 -280 0 0 {name=xcq1}
 C {lab_pin.sym} 640 -400 0 0 {name=p106 lab=q_mag1}
 C {lab_pin.sym} 640 -370 0 0 {name=p107 lab=q_sgn}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1160 -310 0 1 {name=p117 lab=out_n}
 C {lab_pin.sym} 1040 -250 0 0 {name=p118 lab=q_ts1}
 C {lab_pin.sym} 1040 -220 0 0 {name=p119 lab=q_tc1}
 C {lab_pin.sym} 1160 -220 0 1 {name=p120 lab=vss}
-T {slice 1: 2 units (412 uA at full)} 1180 -380 0 0 0.2 0.2 {}
+T {slice 1: 2 units (378 uA at full)} 1180 -380 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} 700 140 0 0 {name=xcq2}
 C {lab_pin.sym} 640 20 0 0 {name=p121 lab=q_mag2}
 C {lab_pin.sym} 640 50 0 0 {name=p122 lab=q_sgn}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 1160 110 0 1 {name=p132 lab=out_n}
 C {lab_pin.sym} 1040 170 0 0 {name=p133 lab=q_ts2}
 C {lab_pin.sym} 1040 200 0 0 {name=p134 lab=q_tc2}
 C {lab_pin.sym} 1160 200 0 1 {name=p135 lab=vss}
-T {slice 2: 4 units (824 uA at full)} 1180 40 0 0 0.2 0.2 {}
+T {slice 2: 4 units (756 uA at full)} 1180 40 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} 700 560 0 0 {name=xcq3}
 C {lab_pin.sym} 640 440 0 0 {name=p136 lab=q_mag3}
 C {lab_pin.sym} 640 470 0 0 {name=p137 lab=q_sgn}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1160 530 0 1 {name=p147 lab=out_n}
 C {lab_pin.sym} 1040 590 0 0 {name=p148 lab=q_ts3}
 C {lab_pin.sym} 1040 620 0 0 {name=p149 lab=q_tc3}
 C {lab_pin.sym} 1160 620 0 1 {name=p150 lab=vss}
-T {slice 3: 8 units (1648 uA at full)} 1180 460 0 0 0.2 0.2 {}
+T {slice 3: 8 units (1512 uA at full)} 1180 460 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} 700 980 0 0 {name=xcq4}
 C {lab_pin.sym} 640 860 0 0 {name=p151 lab=q_mag4}
 C {lab_pin.sym} 640 890 0 0 {name=p152 lab=q_sgn}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1160 950 0 1 {name=p162 lab=out_n}
 C {lab_pin.sym} 1040 1010 0 0 {name=p163 lab=q_ts4}
 C {lab_pin.sym} 1040 1040 0 0 {name=p164 lab=q_tc4}
 C {lab_pin.sym} 1160 1040 0 1 {name=p165 lab=vss}
-T {slice 4: 16 units (3296 uA at full)} 1180 880 0 0 0.2 0.2 {}
+T {slice 4: 16 units (3024 uA at full)} 1180 880 0 0 0.2 0.2 {}
 C {vm_slice_ctl.sym} 700 1400 0 0 {name=xcq5}
 C {lab_pin.sym} 640 1280 0 0 {name=p166 lab=q_mag5}
 C {lab_pin.sym} 640 1310 0 0 {name=p167 lab=q_sgn}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1160 1370 0 1 {name=p177 lab=out_n}
 C {lab_pin.sym} 1040 1430 0 0 {name=p178 lab=q_ts5}
 C {lab_pin.sym} 1040 1460 0 0 {name=p179 lab=q_tc5}
 C {lab_pin.sym} 1160 1460 0 1 {name=p180 lab=vss}
-T {slice 5: 32 units (6592 uA at full)} 1180 1300 0 0 0.2 0.2 {}
+T {slice 5: 32 units (6048 uA at full)} 1180 1300 0 0 0.2 0.2 {}
 T {Estimated wire loads (estimates, not extracted; they leave when vm is drawn): gate nets run the length of
 an axis array (~200 um, two parallel lines) ~40 fF each; out_p/out_n run past both axes (~400 um) ~60 fF each.} -1200 1900 0 0 0.25 0.25 {}
 C {capa.sym} -1100 2050 0 0 {name=C1 m=1 value=40f footprint=1206 device="ceramic capacitor"}

@@ -1,28 +1,219 @@
-Design review cases held for the plan
-=====================================
+Design review
+=============
 
-Cases from the second review of the plan (by reading the plan and the specification) that held
-when simulated. Each names the shortest simulation that shows it and what was done. The project's
-review table with every finding and its bench is ``docs/review.md``.
+solsic's plan was read three times before and during the build. The first round (R1 to R11) read
+the plan before any circuit existed. The second round (R12 to R17, and case S1) read the plan again
+after the first cut's figures. The third round (T1 to T13) was one independent reviewer's reading of
+a proposed change of the VM's output, given only the specification and the changed plan; the change
+was not built, for the reasons below. B1 to B5 are faults that this change's own runs found.
 
-Case 1: one VM tail cannot give full coverage and the twofold margin at ff_cold
-------------------------------------------------------------------------------
+Each row names the failing case, its severity, the fix or the reason for none, and the run that
+covers it. Severity is *blocks* (a row fails), *margin* (a margin or a plan target erodes) or
+*minor*. Figures name their run in the column that gives them; "sign-off run" is the ``signoff run``
+of ``signoff/solsic.toml`` on the schematic netlists that the state column names.
 
-The plan sized each axis's tail at four times the typical Norton current (about 9 mA). At ff_cold
-the Norton current is about a fifth higher and, with RC low by a fifth, the weaker I/Q axis
-carries about three quarters of the stronger one at 860 MHz. Holding the stronger axis inside a
-quarter of the tail (the specification's twofold linearity margin) then leaves the weaker axis
-well short of the leak it must cancel; meeting both asks for a tail near 16 mA per axis, which the
-60 mW power row cannot carry with the plan's other blocks.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-What was done: the LNA's G_m was brought down to about 47 mS (lna block bench at tt) and the tail
-raised to 13 mA per axis, so that power stays inside the row. Figures from ``.ci/run`` on a clean
-clone at commit ``cddfdbf``: Norton current 2.14 mA at tt (``lna_ac``), power 51.6 mW at tt
-(``power``); ``vm_coverage`` misses at ff_cold (-1.25 dB), ``vm_twofold`` at ss_cold, ss_hot and
-ff_cold (0.91, 0.99, 0.97). The case is
-kept as two rows of the project's own configuration on the bench ``vm_range`` (least
-attenuating step, out AC-shorted, 860/915/960 MHz): ``vm_coverage`` (weaker axis's full-code
-current over 1.1 times the Norton current, at least 0 dB) and ``vm_twofold`` (tail over four
-times the stronger axis's full-code current, at least 1). Where either misses at a corner it
-stands in the pending list with its figure; the eight-phase check with transistors comes before
-the VM is drawn.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - tt, -20 dBm: at the null the VM must sink the LNA's Norton current, about 1.7 times the
+       matched-port current
+     - blocks
+     - tails sized from the Norton current, which ``lna_ac`` prints at every corner
+     - ``lna_ac.i_norton_ma``, ``vm_range``, the cancel rows
+   * - R2
+     - ss_cold: the VM's stack did not fit under vcm
+     - blocks
+     - overdrive at most 0.15 V, degeneration without DC drop, vcm from a replica; margins of at
+       least 50 mV at every corner
+     - ``startup.vm_pair_margin_*``, ``startup.vm_tail_margin_*``
+   * - R3
+     - vdd 1.08 V: sign switches in the gate path had no overdrive
+     - blocks
+     - the sign steers each slice's tail between a straight and a crossed pair
+     - the cancel rows, whose three phases put the code in different quadrants
+   * - R4
+     - tt and ss_cold, step 0: the follower clipped, hidden by the best-of figure
+     - blocks
+     - vbx from a replica; the cancel benches print their transient part apart
+     - ``cancel_*.cancel_tran_db``, project rows ``cancel_*_transient``
+   * - R5
+     - ff_cold, canceller disabled, tap on: vbx vanished and the follower saw 3.7-4.1 V
+     - blocks
+     - vbx and the hv gate rail from vddh alone
+     - ``ratings.hv_peak_disabled_v``
+   * - R6
+     - ff_cold: hv switch gates at vddh, off drains below 0 V
+     - blocks
+     - switch gates on an internal rail, off drains biased to vbx
+     - ``ratings.hv_peak_step0_v``, ``ratings.hv_peak_step31_v``
+   * - R7
+     - tt, full code: enabling the canceller re-biased the LNA; cancellation counted the step
+     - blocks
+     - cancellation referred to the canceller enabled at zero magnitude; the LNA's bias no longer
+       moves (the VM's DC comes through ``cmfeed``). The gain still steps with ``sic_en`` (R16)
+     - ``lna_ac.gain_step_db``; open, see R16
+   * - R8
+     - tt: noise ahead of the VM gates dominated the NF penalty
+     - blocks
+     - capacitive step-down at the gates; each block's share printed
+     - ``noise.share_*``
+   * - R9
+     - ff_cold, step 0: the twofold margin was about one
+     - blocks
+     - degeneration for the linear range; the margin held at the stronger axis
+     - project row ``vm_twofold``
+   * - R10
+     - the error budget missed 27 dB; the divider's range omitted headroom
+     - blocks
+     - 5-bit divider, at least 21 dB, largest step at most 2.5 dB; the budget written before layout
+     - ``benches/blocks/tap_tt.sp`` (range, largest step); the error budget is not written yet
+   * - R11
+     - tt: parked slices lose their gate charge, so bits do not superpose
+     - margin
+     - not made in the circuit: the model carries a gate-load term fitted from single bits
+     - ``vm_range.gate_load_pct``, ``vm_range.gate_load_deg``; ``model_agree`` comes with the model
+   * - R12
+     - tt, 960 MHz: the per-side PMOS feed added 0.39 of the LNA's output noise, 1.0 dB of gain
+       step and 1.2 pF
+     - blocks
+     - feed removed; the VM's DC comes through a centre-tapped inductor on ``out`` fed by one PMOS
+       of a common-mode loop (cell ``cmfeed``); the loop's target is a replica of the LNA half
+     - ``noise.share_cmfeed``, ``lna_stb.phase_margin_cm_*``, ``startup``
+   * - R13
+     - a fixed bias spread the Norton current 1.62-2.78 mA and missed the gain at ss_hot
+     - blocks
+     - constant-gm loop on replicas of the LNA half against an rppd (``bias``); the VM's tail from
+       the fixed ibias, since the loop holds the Norton current flat while its own current spreads
+     - ``lna_ac.i_norton_ma`` at every corner
+   * - R14
+     - ss_cold, step 0: the class-A follower cut off in the troughs
+     - blocks
+     - class-AB sink, gate coupled with a phase lead from the opposite side's x
+     - ``ratings.hvbuf_imin_ratio`` (step-0 transient), ``benches/blocks/tap_corners.sp``
+   * - R15
+     - the VM's noise is set by I_T over V_lin, however the tails are split
+     - blocks
+     - tail scaled to the new Norton current, tails at twice the overdrive; one tail per pair does
+       not fit the stack at ss_cold (T6)
+     - ``noise.nf_penalty_db``, ``noise.share_vm``; open
+   * - R16
+     - the VM's output conductance loads ``out`` at full code
+     - margin
+     - not made: a cascode does not fit the stack at ss_cold and sits in triode at ff_cold with its
+       gate at vdd (note ``lna-gain-step-vm-rout``); the locked gain row holds
+     - ``lna_ac.gain_step_db``; open
+   * - R17
+     - the budgets' own sums did not close
+     - minor
+     - sums restated in the plan
+     - the error budget, not written yet
+   * - S1
+     - ff_cold: one VM tail cannot give full coverage and the twofold margin within the power row
+     - blocks
+     - kept as the project rows ``vm_coverage`` and ``vm_twofold``; power now far below the row
+     - ``vm_range.coverage_db``, ``vm_range.twofold_ratio``, ``power.total_mw``
+   * - T1
+     - proposed VM tank behind a coupling capacitor: every corner, full code, the VM's 2-2.9 mS
+       per side still reaches ``out`` through 43 ohm
+     - blocks
+     - proposal not built; the same conductance loads ``out`` in the built plan (R16)
+     - ``lna_ac.gain_step_db``
+   * - T2
+     - same proposal: a code-dependent phase of 6-7 degrees through the coupling capacitor
+     - blocks
+     - proposal not built
+     - none needed
+   * - T3
+     - same proposal, ff_cold: the drains at vdd plus the swing reach 1.6-1.9 V against bulk
+     - blocks
+     - proposal not built; the built plan keeps the drains at ``out``'s 0.6-0.7 V
+     - ``ratings.lv_peak_v``
+   * - T4
+     - the proposal's loss formula took the LNA's output impedance, which the Norton current
+       excludes
+     - margin
+     - proposal not built
+     - none needed
+   * - T5
+     - the branch loads ``out`` in both states, 0.4-1.2 dB
+     - margin
+     - proposal not built
+     - none needed
+   * - T6
+     - ss_cold: with gates at vdd, one tail per pair leaves the tail 0.14 V
+     - blocks
+     - split tails kept, which leaves R15 open
+     - ``startup.vm_tail_margin_*``
+   * - T7
+     - compression about 1% at 0.3 V peak differential
+     - margin
+     - gate swing kept near 0.12 V peak per side
+     - ``cancel_*.cancel_tran_db``
+   * - T8
+     - the plan's and the proposal's noise arithmetic disagreed
+     - margin
+     - settled by simulation
+     - ``noise.share_vm``
+   * - T9
+     - inductor of about 20 nH per half at Q 8: IR drop and resonance misstated
+     - minor
+     - the lumped model computes L from the geometry (modified Wheeler) and R from the top metal;
+       the built tank is 29 nH differential, Q about 11, 7.5 ohm per half
+     - ``design/inductor3.spice``, ``benches/blocks/cmfeed_corners.sp``
+   * - T10
+     - drift of the VM's conductance through the coupling capacitor
+     - margin
+     - proposal not built
+     - none needed
+   * - T11
+     - code-dependent IR drop in the inductor
+     - minor
+     - in the built plan the DC through the inductor is the same at every code (parked slices draw
+       half current on both pairs)
+     - ``vm_range``
+   * - T12
+     - stability of the loops with a tank on ``out``
+     - margin
+     - ``lna_stb`` now also breaks the common-mode loop and starts at 10 Hz, so a band-pass loop
+       gain and the loop's dominant pole are judged
+     - ``lna_stb.phase_margin_deg``
+   * - T13
+     - a fast tail turn-on rings the tank
+     - minor
+     - static pins; the bench ramps take 1 us
+     - ``startup``
+   * - B1
+     - ``noise`` shares counted each OSDI device's total with its own components, about twice, and
+       ignored the gain change between the states
+     - margin
+     - device totals only, closure against the total spectrum checked, disabled state scaled by
+       the source's own change; every MOS device and rppd must appear
+     - ``tests/test_measure.py``, ``noise.noise_devices``
+   * - B2
+     - tt, canceller enabled: the common-mode loop had 29 degrees with the VM's real load
+     - blocks
+     - Miller capacitor 12 pF, second stage at 56 uA (note ``cmfeed-loop-margin``)
+     - ``lna_stb.phase_margin_cm_en_deg``
+   * - B3
+     - ss_cold: the VM's tail fell 20% through four mirror stages at vdd 1.08 V
+     - margin
+     - one mirror stage from ibias with matched cascodes (MIS0, MIS), wide PMOS diode under vcm
+     - ``vm_range.tail_per_axis_ma``
+   * - B4
+     - every corner, step 0: with a polyphase of half the R, the class-AB follower fell to 0.17
+       of its DC
+     - blocks
+     - polyphase kept at 604 ohm (note ``nf-penalty-vm-noise``)
+     - ``benches/blocks/tap_corners.sp``
+   * - B5
+     - ff_cold: the wider follower's input cut the divider's range to 20.3 dB
+     - blocks
+     - divider units 12% larger
+     - ``benches/blocks/tap_tt.sp`` at tt, ss_cold and ff_cold

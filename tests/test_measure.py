@@ -156,6 +156,17 @@ class Ratings(unittest.TestCase):
             self.assertAlmostEqual(peak["lv"][0], 1.3)
             self.assertAlmostEqual(peak["hv"][0], 1.0)
 
+    def test_follower_floor_both_orders(self):
+        sel = np.array([False, True, True, True])
+        a = np.array([2.0, 1.5, 0.9, 2.4])      # least 0.9 of 2.0: 0.45
+        b = np.array([1.0, 0.3, 0.8, 1.1])      # least 0.3 of 1.0: 0.30
+        for col in ({"p": a, "n": b}, {"p": b, "n": a}):
+            self.assertAlmostEqual(ratings.follower_floor(col, sel, ["p", "n"]), 0.30)
+
+    def test_follower_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            ratings.follower_floor({"p": np.ones(3)}, np.ones(3, bool), ["p", "n"])
+
     def test_three_terminals_fail(self):
         w = {"a": np.zeros(2)}
         with self.assertRaises(SystemExit):

@@ -1,15 +1,9 @@
-* tap_tt: quick bench of the tap chain at tt, 27 C: cdiv -> hvbuf, with bias_hv (vbx, vgr) and stand-ins
-* for the vbh reference and the polyphase load. Run from benches/blocks:
-*   ngspice -b tap_tt.sp -o ../../build/run_tap/tap_tt.log
-* Prints: per divider step (0..31) at 915 MHz the tap EMF that puts 1.5 V peak on each tap pin, x and b
-* peak amplitudes per side, x/tap in dB and degrees and the step from the previous step; the range, the
-* largest step, monotonicity; the follower's output impedance; DC levels and currents at vddh 3.0/3.3/3.6;
-* the largest voltage between any two terminals of every hv (and lv) MOS device over a 915 MHz transient
-* at vddh 3.6 V, step 0 and step 31. Every figure line is "name = value"; a failed check prints FAIL.
+* tap_tt: the tap chain per divider step at tt: cdiv, hvbuf and bias_hv with stand-ins
+* Run from benches/blocks: ngspice -b tap_tt.sp
 .include corner_tt.inc
 .include ../../build/netlist/cdiv.spice
 .include ../../build/netlist/hvbuf.spice
-.include ../../build/netlist/bias_hv.spice
+.include ../../build/netlist/bias.spice
 .option method=gear reltol=1e-4
 
 vvdd vdd 0 {vdd}

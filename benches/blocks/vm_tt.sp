@@ -1,9 +1,4 @@
-* vm_tt: quick bench of ppf + vm at tt (vdd 1.2 V, 27 C), schematic netlists.
-* Source: 0.6 V peak per side (EMF) behind 50 ohm, antiphase, DC 1.15 V (hvbuf output stand-in).
-* vcm, vbnf, vbnh: stand-ins. vbnf/vbnh come from replicas of the unit tail device
-* (W=16u L=0.5u ng=4) under a pair replica, fed from ideal currents; out_p/out_n held at 0.65 V by ideal sources (AC short).
-* Current into out: i(vop), i(von) (positive = into the out node from the VM).
-* Run: cd benches/blocks && ngspice -b vm_tt.sp -o ../../build/run_vm/vm_tt.log
+* vm_tt: ppf and vm at tt with stand-ins for the buffer and the references
 .include corner_tt.inc
 .include ../../build/netlist/ppf.spice
 .include ../../build/netlist/vm.spice
