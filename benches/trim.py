@@ -108,6 +108,24 @@ class Trim:
                 else:
                     hi = mid - 1
             d_sel = lo
+        c = self.search(d_sel, gi, gq, drive)
+        # A code clipped at full scale means the step attenuates too much: one step less, searched
+        # again from the same linear estimate (at most twice).
+        for _ in range(2):
+            if d_sel == 0 or max(abs(c[1]), abs(c[2])) < MAXC:
+                break
+            d_sel -= 1
+            c = self.search(d_sel, gi, gq, drive)
+        self.sel = c
+        self.ref = (d_sel, 0, 0)
+        self.plusminus = [c] + [(d_sel, self.clamp(c[1] + a), self.clamp(c[2] + b))
+                                for a, b in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+        self.evaluate(self.plusminus)
+        return c
+
+    def search(self, d_sel, gi, gq, drive):
+        """Linear estimate at step d_sel from the step-0 gains, then a count-limited local search."""
+        self.calibrate(d_sel)
         ref, = self.evaluate([(d_sel, 0, 0)])
         s = drive(d_sel) / drive(0)
         i1, q1 = self.solve(ref, s * gi, s * gq)
@@ -122,11 +140,6 @@ class Trim:
             if best == c:
                 break
             c = best
-        self.sel = c
-        self.ref = (d_sel, 0, 0)
-        self.plusminus = [c] + [(d_sel, self.clamp(c[1] + a), self.clamp(c[2] + b))
-                                for a, b in ((1, 0), (-1, 0), (0, 1), (0, -1))]
-        self.evaluate(self.plusminus)
         return c
 
     def tap_emf(self, d):

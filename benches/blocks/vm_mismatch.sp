@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vbp b_p 0 dc 1.27 ac 0.55
 vbn b_n 0 dc 1.27 ac 0.55 180
 xppf b_p b_n gi_p gi_n gq_p gq_n vcm 0 ppf
-iivm ivm 0 80u
+iivm ivm 0 92u
 vsic sic 0 {vdd}
 xvb ivm sic vbnf vbnh vcm vdd 0 vmbias
 vop out_p 0 0.6

@@ -28,6 +28,9 @@ class-AB follower's current then fell to 0.17 of its DC and its large-signal gai
 Holding it above 0.3 needs about 3 mA per side (20 mW from vddh), so attempt 3 was taken back to the
 first cut's polyphase with a 2 pF coupling cap and 3.9 kohm of degeneration.
 
+The tail was then raised 15% (ivm 80 to 92 uA) so that the twofold margin holds at ss_cold (0.94 to
+1.06, `vm_range`), which cost 0.19 dB of penalty there (2.63 to 2.82 dB, `noise`, ss_cold).
+
 **Fix.** Open: `nf_penalty` stands in `signoff/pending` with the figure of the sign-off run. What
 would move it: a VM whose tail noise is common-mode (a stack that fits at ss_cold, or a low-noise
 supply for the gates above vdd), or a larger gate swing from a stronger buffer.
