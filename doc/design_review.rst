@@ -217,3 +217,15 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - blocks
      - divider units 12% larger
      - ``benches/blocks/tap_tt.sp`` at tt, ss_cold and ff_cold
+   * - B6
+     - ss_cold: with the tail at 80 uA per unit the twofold ratio was 0.94, the slow polyphase
+       making Q the stronger axis
+     - blocks
+     - unit tail raised to 92 uA; the NF penalty rose 0.19 dB at ss_cold
+     - ``vm_range.twofold_ratio``, ``noise.nf_penalty_db``
+   * - B7
+     - ff MOS with slow resistors (a crossed corner): vcm rose with the rppd under its replica while
+       ``out`` fell, and the VM pair left saturation (gain 10.0 dB at full code)
+     - blocks
+     - vcm's replica stands on a MOS diode (note ``crossed-corners``)
+     - ``benches/blocks/core_corner.py`` at the crossed corners

@@ -43,16 +43,16 @@ faults are not built yet. Everything open stands, with its figure and reason, in
 ## Results
 
 Figures from `signoff run signoff/solsic.toml` as `.ci/run` ran it on a clean clone at commit
-`59d6c93` (schematic netlists of every cell; corners tt, ss_cold, ss_hot, ff_cold of the lock; five
+`0827df4` (schematic netlists of every cell; corners tt, ss_cold, ss_hot, ff_cold of the lock; five
 fixed-seed mismatch samples at tt for `cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses
-listed in `signoff/pending`. "Worst corner" is the least value for a minimum and the greatest for a
+listed in `signoff/pending`; the planted fault was caught. "Worst corner" is the least value for a minimum and the greatest for a
 maximum. Rows marked "(project)" are the project's own.
 
 | row | figure | limit | tt | worst corner | state |
 |---|---|---|---|---|---|
 | cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 37.53 | 36.57 (ff_cold) | met |
 | cancel_915 | `cancel_915.cancel_db` | >= 25 dB | 36.89 | 36.02 (ff_cold) | met |
-| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 36.95 | 26.68 (ss_hot) | met |
+| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 36.95 | 36.95 (tt) | met |
 | cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 36.89 | | met |
 | cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 36.74 (tt sample 1) | met |
 | model_sweep | `model_sweep.min_cancel_db` | >= 25 dB | | | not built (pending) |
@@ -73,7 +73,7 @@ maximum. Rows marked "(project)" are the project's own.
 | vm_twofold (project) | `vm_range.twofold_ratio` | >= 1 | 1.264 | 1.058 (ss_cold) | met |
 | cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 35.12 | 29.88 (ff_cold) | met |
 | cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 31.99 | 28.98 (ff_cold) | met |
-| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 34.77 | 25.34 (ss_hot) | met |
+| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 34.77 | 33.93 (ss_hot) | met |
 
 Figures of the same run that no row bounds, per corner tt / ss_cold / ss_hot / ff_cold:
 
@@ -109,8 +109,9 @@ make test     # the tests of the measurement code
 make check    # what CI runs (.ci/run): netlists, tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 41 minutes on 8 cores (`.ci/run` on a clean clone at commit `59d6c93`), above
-the 30 minutes CI aims at; the trim searches and the settled transients of the cancel benches are most of it.
+`make check` took 45 minutes on 8 cores (`.ci/run` on a clean clone at commit `0827df4`, the planted
+fault's rerun 3 minutes of it), above the 30 minutes CI aims at; the trim searches and the settled
+transients of the cancel benches are most of it.
 
 ## Layout of the repository
 

@@ -14,3 +14,9 @@ degeneration resistors between them are then tied to nothing but sub-threshold c
 solver aid, not a design fix: the floating sources are real in the circuit. Whether they should get a
 defined level when disabled (a weak keeper, or tails parked at a trickle) is open for the corners
 issue; `ratings` in the disabled state reads them as the simulator settles them.
+
+**Later.** With `vmbias`, a low `sic_en` stops ivm, so vcm falls (0.21 V at ss_cold) and every VM
+device is held off from its gate; the VM's source nodes then settle near 0.1 V. The whole core's
+operating point with the canceller disabled at ss_cold converged without `rshunt` (one `op` outside
+signoff on the schematic netlists of commit `59d6c93`). The option stays in the configuration until
+every bench has been run without it.
