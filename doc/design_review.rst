@@ -216,7 +216,7 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - ff_cold: the wider follower's input cut the divider's range to 20.3 dB
      - blocks
      - divider units 12% larger
-     - ``benches/blocks/tap_tt.sp`` at tt, ss_cold and ff_cold
+     - ``benches/blocks/tap_tt.sp`` with its corner include set to tt, ss_cold and ff_cold
    * - B6
      - ss_cold: with the tail at 80 uA per unit the twofold ratio was 0.94, the slow polyphase
        making Q the stronger axis
