@@ -73,7 +73,7 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - the error budget missed 27 dB; the divider's range omitted headroom
      - blocks
      - 5-bit divider, at least 21 dB, largest step at most 2.5 dB; the budget written before layout
-     - ``benches/blocks/tap_tt.sp`` (range, largest step); the error budget is not written yet
+     - ``benches/blocks/tap_tt.sp`` (range, largest step); ``doc/error-budget.md``, whose linear sum misses 27 dB
    * - R11
      - tt: parked slices lose their gate charge, so bits do not superpose
      - margin
@@ -113,7 +113,7 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - the budgets' own sums did not close
      - minor
      - sums restated in the plan
-     - the error budget, not written yet
+     - ``doc/error-budget.md``
    * - S1
      - ff_cold: one VM tail cannot give full coverage and the twofold margin within the power row
      - blocks
