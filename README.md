@@ -11,9 +11,10 @@ The requirement is the project's *solsic specification* (its binding rows and De
 `doc/design_review.rst`.
 
 **State: corners being closed.** All blocks are transistors (schematic view) and the whole path
-cancels at every corner of the lock. The model, the drawn vector modulator, the error budget and the
-faults are not built yet. Everything open stands, with its figure and reason, in
-[`signoff/pending`](signoff/pending).
+cancels at every corner of the lock; every locked row but the NF penalty is met. The error budget
+(`doc/error-budget.md`) is written and misses its target; one planted circuit fault is caught. The
+model, the drawn vector modulator and their faults are not built yet. Everything open stands, with
+its figure and reason, in [`signoff/pending`](signoff/pending).
 
 ## Block diagram
 
@@ -121,4 +122,6 @@ transients of the cancel benches are most of it.
   (`harness.inc`), and the block benches used while designing (`benches/blocks/`, outside signoff)
 - `signoff/` the configuration, the locked limits copy, `pending`
 - `tests/` tests of the measurement code (`tests/cases/` their inputs)
-- `doc/design_review.rst` the review table; `doc/notes/` each design failure met (seen, cause, fix)
+- `doc/design_review.rst` the review table; `doc/error-budget.md` the cancellation error budget;
+  `doc/notes/` each design failure met (seen, cause, fix)
+- `tests/faults/` the planted fault's patch
