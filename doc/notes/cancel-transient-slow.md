@@ -12,3 +12,9 @@ slow corner (its stack margins are smallest there), or the LNA's compression of 
 
 **Fix.** Open: project rows cancel_*_transient (at least 25 dB on the transient part alone) keep it
 visible in `signoff/pending` until the corners issue finds the cause.
+
+**Later.** The cause was the class-A follower cutting off (design-review R14) and, in the first
+integration, a vbh reference 30% low that left the new class-AB sink short (note
+`vm-tail-mirror-chain`). With the class-AB buffer, the reference mended and the transient read only
+once the residue has settled, every transient part is 29.0 dB or more (`.ci/run` on a clean clone
+at commit `0827df4`).

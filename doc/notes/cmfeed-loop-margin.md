@@ -1,6 +1,6 @@
 # The DC path's common-mode loop had 29 degrees with the real VM on out
 
-**Seen.** `lna_stb` at tt, loop broken at the feed's gate (the core's 0 V probe between `cmd` and
+**Seen.** `lna_stb` at tt (work tree before commit `59d6c93`), loop broken at the feed's gate (the core's 0 V probe between `cmd` and
 `cmg`): phase margin 29 deg with the canceller enabled at full code, 89 deg disabled. The block
 bench with a VM stand-in had given 57 deg.
 

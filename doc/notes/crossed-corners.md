@@ -14,7 +14,9 @@ slow resistors. The two moved apart and the pair devices left saturation; their 
 loaded `out`.
 
 **Fix.** The vcm replica stands on a diode (20u/0.5u) instead of the rppd, so vcm follows the MOS
-corner as `out` does. Same bench after the fix:
+corner as `out` does. Same bench after the fix (schematic netlists of the work tree before commit `59d6c93`,
+with the VM's unit tail at 80 uA; the tail was raised to 92 uA afterwards and the crossings were not
+run again):
 
 | corner | gain disabled / full code (dB) | pair / tail margin, full code (mV) | Norton current (mA) | VM tail per axis (mA) |
 |---|---|---|---|---|

@@ -12,3 +12,6 @@ on the follower's input).
 **Fix.** 2.1 mA per side (2 x 2.1 mA x 3.3 V = 13.9 mW, with bias_hv 14.2 mW from vddh, inside the
 15 mW budget) and 320 um: 51.6 ohm at 915 MHz (tap_tt bench, tt, 27 C, vddh 3.3 V, schematic as
 written; no commit yet). A quick look at ss 85 C gave 58.8 ohm: small margin.
+
+**Later.** Replaced by the class-AB buffer: a 520 um follower at about 1.5 mA (notes
+`hvbuf-class-a-cutoff`, `hvbuf-divider-range`).

@@ -1,6 +1,6 @@
 # Gain step of 4.6 dB from sic_en low to high: the VM's output conductance
 
-**Seen.** `lna_ac` at tt on the schematics of this change: gain 18.4 dB with the canceller disabled
+**Seen.** `lna_ac` at tt on the schematics of the work tree before commit `59d6c93`: gain 18.4 dB with the canceller disabled
 and 15.2 dB enabled at full code, S11 -9.5 dB at full code; ss_hot 18.5 and 15.5 dB. The locked
 row (12 dB) holds, the plan's 0.2 dB step does not.
 

@@ -1,6 +1,6 @@
 # NF penalty above 2 dB: the VM's split tails and degeneration resistors
 
-**Seen.** `noise` at tt on the schematics of this change (feed removed, G_m held by the new bias,
+**Seen.** `noise` at tt on the schematics of the work tree before commit `59d6c93` (feed removed, G_m held by the new bias,
 `cmfeed` in place): penalty 2.85 dB at 860 MHz. Shares of the LNA's own output noise: vm 0.64,
 ppf 0.25, hvbuf 0.03, the DC path 0.00002. The VM's part, by device: split tails 0.28, degeneration
 resistors 0.20, pair devices 0.13.

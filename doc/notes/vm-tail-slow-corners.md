@@ -10,3 +10,9 @@ headroom of the PMOS mirror that feeds the NMOS references at vdd 1.08 V.
 
 **Fix.** Open, with the row vm_twofold in `signoff/pending`; for the corners issue: print the
 replica's and the array's sink currents and Vds side by side at each corner.
+
+**Later.** The cause was the reference chain: four mirror stages from ibias at vdd 1.08 V, each
+losing a few percent to Vds differences (the unit's half tail came out 20% low at ss_cold). One
+cascoded mirror stage from ibias into `vmbias` (note `vm-tail-mirror-chain`) brought the tail to
+-7.2% (ss_cold) and +6.9% (ff_cold) of tt; `vm_twofold` is met at every corner (`.ci/run` on a clean
+clone at commit `0827df4`). The 5% target is still open in `signoff/pending`.
