@@ -1,7 +1,8 @@
 # solsic: receive front end (LNA + carrier self-interference canceller), IHP SG13G2.
 #   make          netlists, then the whole circuit at tt, 915 MHz: trim, transient, cancellation
 #   make test     tests of the measurement code
-#   make check    what CI runs: netlists from source, tests, then signoff run on each configuration
+#   make layout   the drawn vm (Magic, then the resistors' EXTBlock)
+#   make check    what CI runs: netlists and layout from source, tests, then signoff run on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -33,9 +34,26 @@ main: netlists
 test:
 	python3 -m unittest discover -s tests -v
 
-check: netlists test
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c | tee build/$$(basename $$c .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$c .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
+# the configurations run side by side (the drawn array's checks are short and fill the cores that the
+# long cancel benches leave); each log is printed whole once both have ended
+check: netlists layout test
+	@mkdir -p build; for c in $(CONFIGS); do signoff run $$c >build/$$(basename $$c .toml).signoff.log 2>&1 & done; wait
+	@status=0; for c in $(CONFIGS); do log=build/$$(basename $$c .toml).signoff.log; echo "== signoff run $$c"; cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec
+
+# the drawn vm: Magic draws it from the kit's generators, then KLayout adds the rppd's EXTBlock,
+# which Magic leaves out of its GDS
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/vm.gds
+
+build/layout/vm.gds: layout/vm.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vm.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@

@@ -38,6 +38,15 @@ def transient(env, name, f, d, i, q, vtap, vrx, phrx):
          % (name, 100 * moved, WINDOW))
 
 
+def leak_change(leak_ac, leak_tran):
+    """Percent change of the leak at out (code 0) from .ac to the transient: the LNA's own
+    compression at the carrier's level. Magnitudes only, as the two analyses' phase references
+    differ."""
+    if not abs(leak_ac) > 0 or not abs(leak_tran) > 0:
+        fail("leak comparison: a zero phasor")
+    return 100 * (abs(leak_tran) / abs(leak_ac) - 1)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--freq", type=float, required=True)
@@ -45,6 +54,7 @@ def main():
     ap.add_argument("--power", type=float, default=-20.0, help="available interference power (dBm)")
     a = ap.parse_args()
     env = Env()
+    env.guess({"frf": a.freq, "sic": 1})
     name = "c%d" % round(a.freq / 1e6)
     tr = Trim(env, a.freq, a.phase, a.power, name)
     d, i, q = tr.run()
@@ -60,6 +70,11 @@ def main():
     ref_o, ref_pin, ref_moved = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx)
     sel_o, sel_pin, sel_moved = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx)
     tran_db = db(abs(ref_o)) - db(abs(sel_o))
+
+    # the canceller path's own large-signal error is not separable here: out swings fully at code 0
+    # and hardly at the selected code
+    leak_ls = leak_change(tr.out[tr.ref], ref_o)
+
     figure("cancel_db", max(tran_db, ac_best))
     figure("cancel_tran_db", tran_db)
     figure("cancel_ac_db", ac_best)
@@ -72,6 +87,7 @@ def main():
     figure("ref_out_mv", 1e3 * abs(ref_o))
     figure("ac_batches", tr.batches)
     figure("tran_moved_pct", 100 * max(ref_moved, sel_moved))
+    figure("leak_ls_change_pct", leak_ls)
 
 
 if __name__ == "__main__":

@@ -25,6 +25,7 @@ def run(env, name, d, i, q, vtap, vrx, phrx, vtone):
 
 def main():
     env = Env()
+    env.guess({"frf": F_C, "sic": 1})
     tr = Trim(env, F_C, PHASE, -25.0, "ds920")
     d, i, q = tr.run()
     vtap = tr.tap_emf(d)

@@ -85,3 +85,24 @@ def core_devices(netlist, core):
     if "solsic_core" not in subs:
         raise ValueError("no solsic_core subcircuit")
     return list(flatten(subs, "solsic_core", CORE_NETS, "xcore"))
+
+
+PAIR_GATE = re.compile(r"^xcore\.g([iq])_[pn]$")
+TAIL_GATE = re.compile(r"^xcore\.xvm\.(?:.*_)?([iq])_t[sc]\d$")
+
+
+def vm_roles(devices):
+    """The VM's pair and tail devices, schematic or extracted: [(flat name, role, axis)]. A pair
+    device has out on one side and a polyphase output at its gate; a tail has vss on one side and a
+    slice's tail-gate net at its gate. Source and drain may come either way round from extraction."""
+    roles = []
+    for name, kind, model, nets, _ in devices:
+        if not name.startswith("xcore.xvm.") or model != "sg13_lv_nmos":
+            continue
+        d, g, s, _ = nets
+        pair, tail = PAIR_GATE.match(g), TAIL_GATE.match(g)
+        if pair and {d, s} & {"out_p", "out_n"}:
+            roles.append((name, "pair", pair.group(1)))
+        elif tail and "0" in (d, s):
+            roles.append((name, "tail", tail.group(1)))
+    return roles

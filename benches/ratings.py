@@ -42,6 +42,7 @@ def worst_devices(devs, wave):
 
 def main():
     env = Env()
+    env.guess({"frf": F, "sic": 1})
     devs = [d for d in core_devices(env.netlist, CORE_PATH) if d[1] in ("lv", "hv")]
     if not devs:
         fail("no MOS device found in the netlist")

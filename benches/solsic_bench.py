@@ -47,6 +47,8 @@ class Env:
                 fail("missing file " + f)
         os.makedirs(self.dir, exist_ok=True)
         self._spiceinit()
+        self.nodeset = ""
+        self.guesses = 0
 
     def _spiceinit(self):
         """ngspice reads .spiceinit from its working folder: the kit's compiled models, one thread."""
@@ -73,12 +75,24 @@ class Env:
             harness,
             (".param " + p) if p else "",
             extra,
+            self.nodeset,
             # the same options as the configuration's [spice] (gear, reltol, rshunt: see there)
             ".options method=gear reltol=1e-4 rshunt=1e12",
             ".control",
             control,
             ".endc",
             ".end", ""])
+
+    def guess(self, params, extra=""):
+        """Operating point of the run's own circuit, kept as .nodeset lines for its later decks.
+        Newton alone fails on the whole core and ngspice falls back to gmin stepping, about twice the
+        time of an operating point started here. The nodesets are released once the point is found,
+        so the answer of a later deck does not depend on them."""
+        self.guesses += 1
+        name = "guess%d" % self.guesses
+        self.nodeset = ""
+        self.run(name, self.deck("operating-point guess", params, "op\nprint all > %s.txt\n" % name, extra))
+        self.nodeset = nodeset_lines(open(os.path.join(self.dir, name + ".txt")).read())
 
     def run(self, name, text, timeout=1800):
         """Run one deck; return {key: [values]} from its RES lines."""
@@ -109,6 +123,34 @@ class Env:
                     fail("%s: result %s is %s" % (name, m.group(1), m.group(2)))
                 res.setdefault(m.group(1), []).append(v)
         return res
+
+
+# The code pins and the VM's own nodes move with the code; a nodeset left on them from another code
+# sends Newton back to gmin stepping.
+MOVES_WITH_CODE = re.compile(r"^(dstep\d|[iq]_sgn|[iq]_mag\d|sic_en)$|^xcore\.xvm\.")
+
+
+def nodeset_lines(printed):
+    """.nodeset lines from ngspice's 'print all' of an operating point: node voltages only, and
+    none that moves with the code."""
+    pairs = []
+    for line in printed.splitlines():
+        m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
+        if not m:
+            continue
+        node, value = m.groups()
+        if "#" in node or "(" in node or node.startswith("@") or MOVES_WITH_CODE.match(node):
+            continue
+        try:
+            v = float(value)
+        except ValueError:
+            fail("operating-point guess: unparsed value %r" % line)
+        if math.isnan(v) or math.isinf(v):
+            fail("operating-point guess: %s is %s" % (node, value))
+        pairs.append("v(%s)=%.6g" % (node, v))
+    if len(pairs) < 10:
+        fail("operating-point guess: %d node voltages read" % len(pairs))
+    return "\n".join(".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
 
 
 def _fmt(v):

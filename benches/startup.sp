@@ -70,72 +70,7 @@ let idd_ma = -idd_idle*1000
 let iddh_ma = -iddh_idle*1000
 let idd_op_ma = op1.idd_op*1000
 let iddh_op_ma = op1.iddh_op*1000
-* R2: saturation margins (vds - vdsat, PSP's vsat) of the VM pair and tail devices of the 1-unit
-* slices of both axes: at code 0 (every pair at half current; the state at the end of the transient)
-* and at full code on both axes (the straight pairs at full current; the crossed ones are off).
-let mp0 = @n.xcore.xvm.xui0.xm1.nsg13_lv_nmos[vsat]
-let x = @n.xcore.xvm.xui0.xm2.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let x = @n.xcore.xvm.xui0.xm5.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let x = @n.xcore.xvm.xui0.xm6.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm1.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm2.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm5.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm6.nsg13_lv_nmos[vsat]
-if x < mp0
-  let mp0 = x
-end
-let mt0 = @n.xcore.xvm.xui0.xm3.nsg13_lv_nmos[vsat]
-let x = @n.xcore.xvm.xui0.xm4.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
-let x = @n.xcore.xvm.xui0.xm7.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
-let x = @n.xcore.xvm.xui0.xm8.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm3.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm4.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm7.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
-let x = @n.xcore.xvm.xuq0.xm8.nsg13_lv_nmos[vsat]
-if x < mt0
-  let mt0 = x
-end
 let bdc = op1.ref[6]
-let mp0 = mp0*1000
-let mt0 = mt0*1000
-echo "vm_pair_margin_code0_mv = $&mp0"
-echo "vm_tail_margin_code0_mv = $&mt0"
 echo "buffer_out_dc_v = $&bdc"
 echo "lna_node_error_mv = $&lna_err"
 echo "buffer_node_error_mv = $&buf_err"
@@ -146,39 +81,5 @@ echo "iddh_idle_ma = $&iddh_ma"
 echo "idd_op_ma = $&idd_op_ma"
 echo "iddh_op_ma = $&iddh_op_ma"
 echo "max_error_mv = $&maxerr"
-alterparam icode=63
-alterparam qcode=63
-reset
-op
-let mpf = @n.xcore.xvm.xui0.xm1.nsg13_lv_nmos[vsat]
-let x = @n.xcore.xvm.xui0.xm2.nsg13_lv_nmos[vsat]
-if x < mpf
-  let mpf = x
-end
-let x = @n.xcore.xvm.xuq0.xm1.nsg13_lv_nmos[vsat]
-if x < mpf
-  let mpf = x
-end
-let x = @n.xcore.xvm.xuq0.xm2.nsg13_lv_nmos[vsat]
-if x < mpf
-  let mpf = x
-end
-let mtf = @n.xcore.xvm.xui0.xm3.nsg13_lv_nmos[vsat]
-let x = @n.xcore.xvm.xui0.xm4.nsg13_lv_nmos[vsat]
-if x < mtf
-  let mtf = x
-end
-let x = @n.xcore.xvm.xuq0.xm3.nsg13_lv_nmos[vsat]
-if x < mtf
-  let mtf = x
-end
-let x = @n.xcore.xvm.xuq0.xm4.nsg13_lv_nmos[vsat]
-if x < mtf
-  let mtf = x
-end
-let mpf = mpf*1000
-let mtf = mtf*1000
-echo "vm_pair_margin_full_mv = $&mpf"
-echo "vm_tail_margin_full_mv = $&mtf"
 .endc
 .end

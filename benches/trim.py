@@ -7,6 +7,7 @@ from solsic_bench import echo_complex, phasor, log, fail, rx_emf_peak_per_side
 TAP_PIN = 1.5
 MAXC = 63
 ROUNDS = 6
+JUMP = 8
 
 
 class Trim:
@@ -131,16 +132,34 @@ class Trim:
         i1, q1 = self.solve(ref, s * gi, s * gq)
         c = (d_sel, self.clamp(round(i1)), self.clamp(round(q1)))
         log("%s: step %d, linear estimate i=%.2f q=%.2f" % (self.name, d_sel, i1, q1))
+        # the search stays near this code: its operating point starts every later deck
+        self.env.guess({"frf": self.f, "sic": 1, "dstep": d_sel, "icode": c[1], "qcode": c[2]})
         for r in range(ROUNDS):
             steps = ((-1, -1), (-1, 0), (-1, 1), (0, -1), (0, 0), (0, 1), (1, -1), (1, 0), (1, 1)) if r == 0 \
                 else ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1))
             nb = [(d_sel, self.clamp(c[1] + a), self.clamp(c[2] + b)) for a, b in steps]
             self.evaluate(nb)
+            if r == 0 and min(nb, key=self.mag) != c:
+                # the first round gives the local gains: go straight to their zero
+                nb.append(self.local_zero(c))
+                self.evaluate(nb[-1:])
             best = min(nb, key=self.mag)
             if best == c:
                 break
             c = best
         return c
+
+    def local_zero(self, c):
+        """The code where the local gains of the 3 x 3 round around c null the output (at most
+        JUMP codes away on each axis)."""
+        d, i, q = c
+        if abs(i) == MAXC or abs(q) == MAXC:
+            return c
+        gi = (self.out[(d, i + 1, q)] - self.out[(d, i - 1, q)]) / 2
+        gq = (self.out[(d, i, q + 1)] - self.out[(d, i, q - 1)]) / 2
+        di, dq = self.solve(self.out[c], gi, gq)
+        lim = lambda x: max(-JUMP, min(JUMP, int(round(x))))
+        return (d, self.clamp(i + lim(di)), self.clamp(q + lim(dq)))
 
     def tap_emf(self, d):
         return TAP_PIN / abs(self.cal[d][0])

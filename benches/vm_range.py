@@ -1,5 +1,7 @@
 """VM coverage and twofold linearity margin at the least attenuating step."""
-from solsic_bench import Env, figure, log, echo_complex, echo_real, phasor, need, rx_emf_peak_per_side
+from solsic_bench import Env, figure, log, fail, echo_complex, echo_real, phasor, need, rx_emf_peak_per_side
+from solsic_bench import CORE
+from netlist_walk import core_devices, vm_roles
 
 FREQS = (860e6, 915e6, 960e6)
 SHORT = """Vshp out_p nshp 0
@@ -11,9 +13,18 @@ Cshn nshn 0 1u
 
 def main():
     env = Env()
+    env.guess({"dstep": 0, "sic": 1}, extra=SHORT)
     a_rx = rx_emf_peak_per_side(-20.0)
-    unit = " + ".join("@n.xcore.xvm.xui0.xm%d.nsg13_lv_nmos[ids]" % m for m in (3, 4, 7, 8))
-    ctl = "alterparam sic=1\nreset\nop\n" + echo_real("iunit", unit)
+    # every tail device of each axis, schematic or extracted (extraction may turn a device round)
+    roles = vm_roles(core_devices(env.netlist, CORE))
+    tails = {ax: [r[0] for r in roles if r[1:] == ("tail", ax)] for ax in ("i", "q")}
+    if not tails["i"] or not tails["q"]:
+        fail("no VM tail devices found in the netlist")
+    ctl = "alterparam sic=1\nreset\nop\n"
+    for ax in ("i", "q"):
+        ctl += "let sum_%s = 0\n" % ax
+        ctl += "".join("let sum_%s = sum_%s + abs(@n.%s.nsg13_lv_nmos[ids])\n" % (ax, ax, n) for n in tails[ax])
+        ctl += echo_real("tail_" + ax, "sum_" + ax)
     for k, f in enumerate(FREQS):
         for tag, i, q in (("n", 0, 0), ("i", 63, 0), ("q", 0, 63)):
             ctl += "alterparam icode=%d\nalterparam qcode=%d\nreset\n" % (i, q)
@@ -29,7 +40,7 @@ def main():
         ctl += echo_complex("gi" + tag, "v(xcore.gi_p)/v(xcore.b_p)")
         ctl += echo_complex("gq" + tag, "v(xcore.gq_p)/v(xcore.b_p)")
     res = env.run("vm_range", env.deck("vm_range", {"dstep": 0}, ctl, extra=SHORT))
-    i_tail = 63 * need(res, "iunit", 1)[0]
+    i_tail = min(need(res, "tail_i", 1)[0], need(res, "tail_q", 1)[0])
     cov, two = None, None
     for k, f in enumerate(FREQS):
         i_n = abs(phasor(res, "n%d" % k)) * a_rx

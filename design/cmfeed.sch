@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {cmfeed: centre-tapped tank on out, one PMOS feed into its centre tap, and a two-stage loop that holds out's common mode at a scaled replica of one LNA half. Sized at tt; bench benches/blocks/cmfeed_corners.sp} -400 -300 0 0 0.18 0.18 {}
-C {sg13g2_pr/inductor3.sym} 0 0 0 0 {name=L1 model=inductor3 spiceprefix=X device=inductor3 w=15e-6 s=2.1e-6 d=460e-6 nr_r=8 m=1 value=1n footprint=1206}
+C {sg13g2_pr/inductor3.sym} 0 0 0 0 {name=L1 model=inductor3 spiceprefix=X device=inductor3 w=15e-6 s=2.1e-6 d=430e-6 nr_r=7 m=1 value=1n footprint=1206}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -40 0 0 0 {name=l2 lab=ct}
 C {lab_pin.sym} 0 30 0 1 {name=l3 lab=out_n}
 C {lab_pin.sym} 30 30 0 1 {name=l4 lab=vss}
-T {L1: 29.3 nH differential, Q 11.2 at 915 MHz by the lumped model; d set so that out's differential impedance has zero phase at 914 MHz (tt) with the VM's 1.45 pF, the LNA and the load. w=15u keeps the DC drop per half to 13 mA x 7.5 ohm} 80 -20 0 0 0.15 0.15 {}
+T {L1: 21.1 nH differential, Q 10.0 at 915 MHz by the lumped model; 7 turns and d set for the flattest gain over 860-960 MHz (tt) with the drawn VM's 0.85 pF of out wiring, its devices, the LNA and the load. w=15u keeps the DC drop per half to 13 mA x 7.5 ohm} 80 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MF l=0.2u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l5 lab=ct}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=cmg}

@@ -226,26 +226,6 @@ C {lab_pin.sym} 1040 1430 0 0 {name=p178 lab=q_ts5}
 C {lab_pin.sym} 1040 1460 0 0 {name=p179 lab=q_tc5}
 C {lab_pin.sym} 1160 1460 0 1 {name=p180 lab=vss}
 T {slice 5: 32 units (6048 uA at full)} 1180 1300 0 0 0.2 0.2 {}
-T {Estimated wire loads (estimates, not extracted; they leave when vm is drawn): gate nets run the length of
-an axis array (~200 um, two parallel lines) ~40 fF each; out_p/out_n run past both axes (~400 um) ~60 fF each.} -1200 1900 0 0 0.25 0.25 {}
-C {capa.sym} -1100 2050 0 0 {name=C1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -1100 2020 0 1 {name=p181 lab=gi_p}
-C {lab_pin.sym} -1100 2080 0 1 {name=p182 lab=vss}
-C {capa.sym} -980 2050 0 0 {name=C2 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -980 2020 0 1 {name=p183 lab=gi_n}
-C {lab_pin.sym} -980 2080 0 1 {name=p184 lab=vss}
-C {capa.sym} -860 2050 0 0 {name=C3 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -860 2020 0 1 {name=p185 lab=gq_p}
-C {lab_pin.sym} -860 2080 0 1 {name=p186 lab=vss}
-C {capa.sym} -740 2050 0 0 {name=C4 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -740 2020 0 1 {name=p187 lab=gq_n}
-C {lab_pin.sym} -740 2080 0 1 {name=p188 lab=vss}
-C {capa.sym} -620 2050 0 0 {name=C5 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -620 2020 0 1 {name=p189 lab=out_p}
-C {lab_pin.sym} -620 2080 0 1 {name=p190 lab=vss}
-C {capa.sym} -500 2050 0 0 {name=C6 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -500 2020 0 1 {name=p191 lab=out_n}
-C {lab_pin.sym} -500 2080 0 1 {name=p192 lab=vss}
 C {ipin.sym} -1500 -900 0 0 {name=p193 lab=gi_p}
 C {ipin.sym} -1500 -870 0 0 {name=p194 lab=gi_n}
 C {ipin.sym} -1500 -840 0 0 {name=p195 lab=gq_p}

@@ -103,13 +103,14 @@ C {lab_pin.sym} 280 -100 0 0 {name=l76 lab=vcm}
 C {lab_pin.sym} 320 -70 0 1 {name=l77 lab=ncm}
 C {lab_pin.sym} 320 -100 0 1 {name=l78 lab=vss}
 T {MNC: diode-connected pair replica: vcm tracks the pairs' Vgs (Vth corners)} 360 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MCM l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MCM l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 20 0 1 {name=l79 lab=ncm}
 C {lab_pin.sym} 280 50 0 0 {name=l79g lab=ncm}
 C {lab_pin.sym} 320 80 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 320 50 0 1 {name=l80b lab=vss}
-T {MCM: diode 20u/0.5u, 0.38 V at 95 uA (tt) under the pair replica: the tails' Vds. A diode, not an rppd, so that
-vcm follows the MOS corner as out's common mode does; an rppd moved it with the resistor corner (pair in triode at ff MOS, slow R)} 330 40 0 0 0.15 0.15 {}
+T {MCM: diode 32u/0.5u, 0.35 V at 95 uA (tt) under the pair replica: the tails' Vds. A diode, not an rppd, so that
+vcm follows the MOS corner as out's common mode does; an rppd moved it with the resistor corner (pair in triode at ff MOS, slow R).
+At 20u the pair kept 38 mV at code 0 (ff_cold); 32u moves 20 mV of the stack from the tail to the pair} 330 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -100 0 0 {name=CVCM model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -130 0 1 {name=l81 lab=vcm}
 C {lab_pin.sym} 450 -70 0 1 {name=l82 lab=vss}

@@ -5,7 +5,8 @@ solsic's plan was read three times before and during the build. The first round 
 the plan before any circuit existed. The second round (R12 to R17, and case S1) read the plan again
 after the first cut's figures. The third round (T1 to T13) was one independent reviewer's reading of
 a proposed change of the VM's output, given only the specification and the changed plan; the change
-was not built, for the reasons below. B1 to B5 are faults that this change's own runs found.
+was not built, for the reasons below. B1 to B11 are faults that the build's own runs found, B8 to B11
+once the VM was drawn and extracted.
 
 Each row names the failing case, its severity, the fix or the reason for none, and the run that
 covers it. Severity is *blocks* (a row fails), *margin* (a margin or a plan target erodes) or
@@ -229,3 +230,32 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - blocks
      - vcm's replica stands on a MOS diode (note ``crossed-corners``)
      - ``benches/blocks/core_corner.py`` at the crossed corners
+   * - B8
+     - tt, extracted view: the drawn VM's gate wiring (1.0 pF a net in the first layout, 0.4 pF in
+       the second) took the coverage to -4.85 dB and -1.34 dB
+     - blocks
+     - gate tracks spaced from their shields and stopped at the last unit; polyphase at 402 ohm and
+       435 fF with a 3 pF coupling cap; the buffer's sink at 24 units for the larger load (notes
+       ``vm-layout``, ``ppf-gate-load``)
+     - ``vm_range.coverage_db``, ``ratings.hvbuf_imin_ratio`` on the extracted view
+   * - B9
+     - tt, extracted view: the drawn VM's out wiring (0.85 pF) moved out's resonance below the band,
+       16.8 dB disabled at its worst against 18.45 dB
+     - blocks
+     - inductor at 7 turns, 430 um (21.1 nH) (note ``vm-out-load``)
+     - ``lna_ac.gain_min_db``, ``lna_stb`` on the extracted view
+   * - B10
+     - code 0 at ff_cold: the VM pair kept 38 mV of saturation margin, and the benches read the
+       margins on the 1-unit slices only, by schematic device names that extraction renumbers
+     - margin
+     - vcm's diode at 32u (20 mV moved from the tail to the pair); a ``vm_margins`` bench reads every
+       conducting pair and tail device of either view
+     - ``vm_margins.vm_pair_margin_code0_mv``
+   * - B11
+     - a disabled canceller at ss_cold: the VM's sources, vcm and the gates are held only by
+       leakage, and without ``rshunt`` three benches fell back to a transient operating point
+     - margin
+     - none in the circuit (a keeper on the sources would let the tap's swing draw current through
+       the pairs); the solver aid stays and its effect on the figures is stated (note
+       ``bench-op-disabled-floating``)
+     - the five short benches without ``rshunt`` at four corners, outside CI

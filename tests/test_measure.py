@@ -12,10 +12,15 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 
+import cancel  # noqa: E402
+import netlist_walk  # noqa: E402
 import noise_post  # noqa: E402
+import powerup  # noqa: E402
 import ratings  # noqa: E402
 import solsic_bench  # noqa: E402
 import stb_post  # noqa: E402
+import trim  # noqa: E402
+import vm_margins  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -144,6 +149,98 @@ class RawFiles(unittest.TestCase):
                 solsic_bench.read_raw(p)
 
 
+class LeakChange(unittest.TestCase):
+    def test_known_change(self):
+        self.assertAlmostEqual(cancel.leak_change(0.2, 0.19j), -5.0, 9)
+        self.assertAlmostEqual(cancel.leak_change(0.19j, 0.2), 100 * (0.2 / 0.19 - 1), 9)
+
+    def test_zero_fails(self):
+        with self.assertRaises(SystemExit):
+            cancel.leak_change(0.0, 0.2)
+        with self.assertRaises(SystemExit):
+            cancel.leak_change(0.2, float("nan"))
+
+
+class VmDevices(unittest.TestCase):
+    DEVICES = [
+        ("xcore.xvm.x1", "lv", "sg13_lv_nmos", ["out_n", "xcore.gq_n", "xcore.xvm.n1", "0"], {}),
+        ("xcore.xvm.x2", "lv", "sg13_lv_nmos", ["0", "xcore.xvm.i_tc1", "xcore.xvm.n2", "0"], {}),
+        ("xcore.xvm.xui0.xm1", "lv", "sg13_lv_nmos", ["xcore.xvm.xui0.sa1", "xcore.gi_p", "out_p", "0"], {}),
+        ("xcore.xvm.xui0.xm3", "lv", "sg13_lv_nmos", ["xcore.xvm.xui0.sa1", "xcore.xvm.q_ts0", "0", "0"], {}),
+        ("xcore.xvm.x9", "lv", "sg13_lv_nmos", ["0", "0", "0", "0"], {}),
+        ("xcore.xlna.xm1", "lv", "sg13_lv_nmos", ["out_p", "xcore.gi_p", "0", "0"], {}),
+        ("xcore.xvm.x3", "lv", "sg13_lv_pmos", ["out_p", "xcore.gi_p", "vdd", "vdd"], {}),
+    ]
+
+    def test_roles_either_way_round(self):
+        self.assertEqual(netlist_walk.vm_roles(self.DEVICES),
+                         [("xcore.xvm.x1", "pair", "q"), ("xcore.xvm.x2", "tail", "i"),
+                          ("xcore.xvm.xui0.xm1", "pair", "i"), ("xcore.xvm.xui0.xm3", "tail", "q")])
+
+    def test_least_both_orders(self):
+        self.assertEqual(vm_margins.least([47.0, 52.0], ["a", "b"]), (47.0, "a"))
+        self.assertEqual(vm_margins.least([52.0, 47.0], ["a", "b"]), (47.0, "b"))
+
+    def test_least_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            vm_margins.least([], [])
+        with self.assertRaises(SystemExit):
+            vm_margins.least([1.0], ["a", "b"])
+
+    def test_conducting_drops_off_devices(self):
+        self.assertEqual(vm_margins.conducting([1, 2, 3], [95e-6, 1e-9, 90e-6]), [1, 3])
+        self.assertEqual(vm_margins.conducting([1, 2, 3], [1e-9, 90e-6, 95e-6]), [2, 3])
+
+    def test_conducting_none_fails(self):
+        with self.assertRaises(SystemExit):
+            vm_margins.conducting([1, 2], [0.0, 0.0])
+
+
+class TrimJump(unittest.TestCase):
+    def search(self, zero, c=(1, 40, -10)):
+        gi, gq = 0.01 + 0.002j, -0.003 + 0.012j
+        t = object.__new__(trim.Trim)
+        t.out = {}
+        for i in range(c[1] - 1, c[1] + 2):
+            for q in range(c[2] - 1, c[2] + 2):
+                t.out[(c[0], i, q)] = (i - zero[0]) * gi + (q - zero[1]) * gq
+        return t.local_zero(c)
+
+    def test_jumps_to_the_zero(self):
+        self.assertEqual(self.search((45, -7)), (1, 45, -7))
+        self.assertEqual(self.search((37, -12)), (1, 37, -12))
+
+    def test_jump_is_limited(self):
+        self.assertEqual(self.search((60, -30)), (1, 48, -18))
+
+    def test_full_scale_stays(self):
+        t = object.__new__(trim.Trim)
+        t.out = {}
+        self.assertEqual(t.local_zero((0, 63, 5)), (0, 63, 5))
+
+
+class NodesetGuess(unittest.TestCase):
+    PRINTED = "\n".join(["out_p = 5.9399045110e-01", "vvdd#branch = -2.1e-02",
+                         "n.xcore.xm1.nsg13_lv_nmos#gp = 9.6e-01", "i_mag3 = 1.2",
+                         "xcore.xvm.xui1[0].sa1 = 3.86e-01"] +
+                        ["xcore.xbias.x1[0].n%d = -3.8624366886e-01" % k for k in range(10)])
+
+    def test_nodes_only(self):
+        lines = solsic_bench.nodeset_lines(self.PRINTED).splitlines()
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(lines[0].startswith(".nodeset v(out_p)=0.59399 v(xcore.xbias.x1[0].n0)=-0.386244"))
+        for skipped in ("#", "i_mag3", "xvm"):
+            self.assertNotIn(skipped, " ".join(lines))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(SystemExit):
+            solsic_bench.nodeset_lines(self.PRINTED + "\nout_n = 0.5.9\n")
+
+    def test_empty_fails(self):
+        with self.assertRaises(SystemExit):
+            solsic_bench.nodeset_lines("Note: no convergence\n")
+
+
 class Ratings(unittest.TestCase):
     def test_worst_both_orders(self):
         w = {"a": np.array([0.0, 1.0]), "b": np.array([0.0, -0.3]), "c": np.array([0.2, 0.2]), "0": np.zeros(2)}
@@ -171,6 +268,70 @@ class Ratings(unittest.TestCase):
         w = {"a": np.zeros(2)}
         with self.assertRaises(SystemExit):
             ratings.worst_devices([("x.m1", "lv", "m", ["a", "a", "a"], {})], lambda n: w[n])
+
+
+class PowerUp(unittest.TestCase):
+    def test_worst_of_orders_both_orders(self):
+        a = {"lv": (1.25, "x.m1"), "hv": (3.61, "x.m7")}
+        b = {"lv": (1.41, "x.m2"), "hv": (3.30, "x.m8")}
+        for peaks in ({"vddh_first": a, "vdd_first": b}, {"vdd_first": b, "vddh_first": a}):
+            w = powerup.worst_of_orders(peaks)
+            self.assertEqual(w["lv"], (1.41, "x.m2", "vdd_first"))
+            self.assertEqual(w["hv"], (3.61, "x.m7", "vddh_first"))
+
+    def test_worst_of_orders_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            powerup.worst_of_orders({"vddh_first": {"lv": (1.2, "x.m1")}})
+        with self.assertRaises(SystemExit):
+            powerup.worst_of_orders({"vddh_first": {"lv": (1.2, "x.m1"), "hv": (0.0, "")}})
+        with self.assertRaises(SystemExit):
+            powerup.worst_of_orders({})
+
+    def test_peak_detail(self):
+        w = {"d": np.array([0.0, 1.0, 1.9]), "g": np.array([0.0, -1.0, 0.5]), "s": np.zeros(3),
+             "0": np.zeros(3)}
+        t = np.array([0.0, 1e-6, 2e-6])
+        # d-g reaches 2.0 V at 1 us, d-s 1.9 V at 2 us; the larger pair first, then last
+        self.assertEqual(powerup.peak_detail(["d", "g", "s", "0"], lambda n: w[n], t), (2.0, "d-g", 1e-6))
+        self.assertEqual(powerup.peak_detail(["s", "d", "0", "g"], lambda n: w[n], t), (2.0, "g-b", 1e-6))
+
+    def test_peak_detail_three_terminals_fail(self):
+        with self.assertRaises(SystemExit):
+            powerup.peak_detail(["a", "a", "a"], lambda n: np.zeros(2), np.zeros(2))
+
+    def test_node_waves(self):
+        col = powerup.node_waves({"time": np.zeros(2), "v(xcore.x_p)": np.ones(2), "vdd": np.ones(2)})
+        self.assertEqual(sorted(col), ["time", "vdd", "xcore.x_p"])
+        with self.assertRaises(SystemExit):
+            powerup.node_waves({"v(vdd)": np.ones(2)})
+
+    def test_supplies_from_harness(self):
+        harness = open(solsic_bench.HARNESS).read()
+        deck = powerup.supplies(harness, "vddh_first").split("\n")
+        hv, lv = powerup.ramps("vddh_first")
+        self.assertLess(hv[1], lv[0])
+        self.assertIn("Vvddh vddh 0 pwl(0 0 %g 0 %g {vddh})" % hv, deck)
+        self.assertIn("Vvdd vdd 0 pwl(0 0 %g 0 %g {vdd})" % lv, deck)
+        self.assertIn("Esic sic_en 0 vdd 0 {sic}", deck)
+        self.assertIn("Enext vnext 0 vdd 0 {vnext/vdd}", deck)
+        hv, lv = powerup.ramps("vdd_first")
+        self.assertLess(lv[1], hv[0])
+
+    def test_supplies_missing_fails(self):
+        harness = open(solsic_bench.HARNESS).read().replace("Vvddh vddh 0 {vddh}", "")
+        with self.assertRaises(SystemExit):
+            powerup.supplies(harness, "vdd_first")
+
+    def test_corner_supplies(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "header.spice")
+            with open(p, "w") as f:
+                f.write("* ff_cold\n.temp -40\n.param vdd=1.32\n.param vddh=3.6\n")
+            self.assertEqual(powerup.corner_supplies(p), {"vdd": 1.32, "vddh": 3.6})
+            with open(p, "w") as f:
+                f.write("* ff_cold\n.param vdd=1.32\n")
+            with self.assertRaises(SystemExit):
+                powerup.corner_supplies(p)
 
 
 class Stability(unittest.TestCase):

@@ -10,11 +10,15 @@ The requirement is the project's *solsic specification* (its binding rows and De
 `signoff/solsic.limits.toml`); the plan is *solsic architecture*, and the review of it is
 `doc/design_review.rst`.
 
-**State: corners being closed.** All blocks are transistors (schematic view) and the whole path
-cancels at every corner of the lock; every locked row but the NF penalty is met. The error budget
-(`doc/error-budget.md`) is written and misses its target; one planted circuit fault is caught. The
-model, the drawn vector modulator and their faults are not built yet. Everything open stands, with
-its figure and reason, in [`signoff/pending`](signoff/pending).
+**State: the vector modulator drawn.** All blocks are transistors, and the vector modulator is
+drawn (`layout/vm.tcl`), checked (DRC, LVS, extraction in `signoff/vm.toml`) and simulated from its
+extraction in every row of `signoff/solsic.toml`; the other blocks are schematics. The whole path
+cancels at every corner of the lock, and every locked row but the NF penalty is met. The error budget
+(`doc/error-budget.md`) is written and misses its target. The planted circuit and layout faults are
+caught. The model, its rows and its fault are not built yet. Everything open stands, with its figure
+and reason, in [`signoff/pending`](signoff/pending).
+
+![the drawn vector modulator](doc/vm_layout.png)
 
 ## Block diagram
 
@@ -32,11 +36,11 @@ its figure and reason, in [`signoff/pending`](signoff/pending).
 | cell | file | what it is |
 |---|---|---|
 | `lna` | `design/lna.sch` | NMOS and PMOS common-source halves, Rf 0.75 kohm, 1.06 pF shunt at rx for the match |
-| `cmfeed` | `design/cmfeed.sch` | inductor3 (w 15 um, d 460 um, 8 turns; 29 nH differential by `design/inductor3.spice`), 3000 um PMOS feed into its tap, two-stage loop |
+| `cmfeed` | `design/cmfeed.sch` | inductor3 (w 15 um, d 430 um, 7 turns; 21.1 nH differential by `design/inductor3.spice`), 3000 um PMOS feed into its tap, two-stage loop |
 | `cdiv` | `design/cdiv.sch` | Cs 0.9 pF, shunt C0 plus binary caps (unit 790 fF) through hv NMOS switches, level shifters on the vgr rail |
-| `hvbuf` | `design/hvbuf.sch` | hv NMOS follower (520 um), sink of 17 units with its gate AC-coupled from the opposite x |
-| `ppf` | `design/ppf.sch` | RC-CR polyphase (604 ohm, 290 fF), 2 pF coupling caps, 20 kohm bias resistors to vcm |
-| `vm` | `design/vm.sch` (+ `vm_unit`, `vm_slice_ctl`) | 2 axes x 63 unit cells, straight and crossed pairs with split tails and 3.9 kohm degeneration |
+| `hvbuf` | `design/hvbuf.sch` | hv NMOS follower (520 um), sink of 24 units with its gate AC-coupled from the opposite x |
+| `ppf` | `design/ppf.sch` | RC-CR polyphase (402 ohm, 435 fF), 3 pF coupling caps, 20 kohm bias resistors to vcm |
+| `vm` | `design/vm.sch` (+ `vm_unit`, `vm_slice_ctl`), drawn by `layout/vm.tcl` | 2 axes x 63 unit cells, straight and crossed pairs with split tails and 3.9 kohm degeneration; drawn as a common-centroid array with a ring of dummies, simulated in every row from its extraction |
 | `bias` | `design/bias.sch` (+ `bias_hv`) | constant-gm loop on LNA replicas against an rppd (vbp), ivm and vbh from ibias, vbx and vgr from vddh |
 | `vmbias` | `design/vmbias.sch` | replicas of the VM unit for vbnf, vbnh and vcm |
 | core | `design/solsic_core.spice` | hand-written level above the cells, with the ports of the architecture |
@@ -100,14 +104,16 @@ the `_transient` rows hold the transient part alone, read once the residue has s
 ## Run it
 
 The project needs `signoff`, the project's sign-off tool (installed on the design machines; `signoff
-help`), ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+help`), ngspice 45, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
 ```
 make          # netlists from the xschem sources, then the whole circuit at tt, 915 MHz: trim search, transient, cancellation
 make test     # the tests of the measurement code
-make check    # what CI runs (.ci/run): netlists, tests, then signoff run on every configuration in signoff/
+make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl, KLayout's Python adds the resistors' EXTBlock
+make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
 
 `make check` took 45 minutes on 8 cores (`.ci/run` on a clean clone at commit `0827df4`, the planted
@@ -120,8 +126,10 @@ transients of the cancel benches are most of it.
   `inductor3.spice`, off-core models in `design/offcore/`
 - `benches/` the signoff benches (plain decks and command benches), the shared harness
   (`harness.inc`), and the block benches used while designing (`benches/blocks/`, outside signoff)
-- `signoff/` the configuration, the locked limits copy, `pending`
+- `layout/` the Magic Tcl script of the drawn `vm`, the GDS step and the layout plot's generator
+- `signoff/` the configurations (`solsic.toml` for the specification's rows, `vm.toml` for the drawn
+  array's DRC, LVS, extraction and its own row), the locked limits copy, `pending`
 - `tests/` tests of the measurement code (`tests/cases/` their inputs)
 - `doc/design_review.rst` the review table; `doc/error-budget.md` the cancellation error budget;
   `doc/notes/` each design failure met (seen, cause, fix)
-- `tests/faults/` the planted fault's patch
+- `tests/faults/` the planted faults' patches (one in a circuit, one in the layout)

@@ -20,3 +20,14 @@ device is held off from its gate; the VM's source nodes then settle near 0.1 V. 
 operating point with the canceller disabled at ss_cold converged without `rshunt` (one `op` outside
 signoff on the schematic netlists of commit `59d6c93`). The option stays in the configuration until
 every bench has been run without it.
+
+**Without the option, all benches.** `startup`, `power`, `lna_stb`, `lna_ac` and `noise` were run
+without `rshunt` at tt, ss_cold, ss_hot and ff_cold (`signoff sim`, schematic view, a copy of commit
+`f0b2d22`). Every operating point needed gmin stepping with or without it. At ss_cold three of the
+five (the disabled states of `lna_stb`, `lna_ac` and `noise`) fell back to a transient operating
+point, so the option is still needed. There the nodes held only by leakage settle where the option
+puts them: vcm and the VM gates at 0.069 V with it and 0.211 V without, the VM's source nodes at
+6 mV against 96 mV. The figures that these runs could compare moved by at most 0.022% (`startup`),
+0.003% (`power`) and, at ss_cold with the canceller disabled and from the fallback operating point, 1.0% of the loop gain at 1 GHz.
+We keep the sources without a DC path when disabled on purpose: a keeper on them would let the
+tap's swing on the VM gates draw current through the pairs.

@@ -13,3 +13,21 @@ Fix (partial): no separate shunt cap; a 1.5 pF coupling cap against the gates. G
 rest needs either about 0.7 V peak at b, a lower polyphase R with a stronger buffer, or fewer
 gate farads per mA in vm. Quadrature holds: equal capacitive loads on I and Q leave the same
 denominator in both branches (-0.03 deg at 915 MHz).
+
+## The drawn VM's gate wiring
+
+Seen: with the VM drawn and extracted, `vm_range` at tt gave a coverage of -4.85 dB (full scale
+1.10 mA per axis against 2.26 mA on the schematic) with the first layout, which carried about 1.0 pF
+of wiring on each gate net, and -1.34 dB with the second, at 0.39-0.41 pF (`signoff sim ... vm_range
+--corner tt`, extracted view, copies of the work tree over `f0b2d22`).
+
+Cause: the wiring adds to the gates' own 0.8 pF, so the coupling cap steps the gate further down and
+the polyphase nodes carry more load. The layout could not bring it much lower: the gate tracks
+visit 63 units over the array.
+
+Fix: the polyphase at 402 ohm and 435 fF (same RC) and a 3 pF coupling cap, which by the network's
+equations gives 0.128 V per gate side for 0.55 V at b against 0.125 V before the layout. Coverage at
+tt is then 1.05 dB (same run, second layout). Half the R (302 ohm, 580 fF) gave 1.43 dB but left the
+class-AB follower at 0.13 of its DC at its trough (`ratings.hvbuf_imin_ratio`, tt; 0.11 at
+ss_cold); at 402 ohm with the buffer's sink at 24 units in place of 17 it keeps 0.37 (tt) and 0.32
+(ss_cold) with 22 units, and `power` at tt rose from 45.7 to 48.6 mW.

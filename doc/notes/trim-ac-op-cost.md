@@ -14,3 +14,19 @@ not help (55 s and 28 s against 29 s for five operating points).
 **Fix.** One calibration .ac per divider step (tap source alone: the tap pin phasor and node x),
 kept in Python; then one .ac per code with both sources set from it (tap EMF for 1.5 V at the pin,
 RX phase against the tap pin), so each code costs one operating point (benches/trim.py).
+
+**Later: CI time.** The clean-clone run at `0827df4` took 45 minutes, most of it in the cancel and
+desense benches' operating points: each code point re-reads the circuit after `reset` (about 3 s)
+and its operating point falls back to gmin stepping (7 to 9 s unloaded). Plain Newton diverges to
+NaN on the whole core (tried with gmin and source stepping off), and an operating point after an
+`alter` of the code pins, without `reset`, took 15 s. A `.nodeset` of every node from an operating
+point of the same circuit brought one operating point to 2.8 s, but only where the nodeset left out
+the code pins and the VM's nodes: nodesets on nets that move with the code sent Newton back to gmin
+stepping (5 of 9 codes of a 3 x 3 round). Now each command bench takes one operating point of its
+own run (`Env.guess`) and the trim search takes a second one at its linear estimate; the nodesets
+cover every node but the code pins and the VM. The trim's first 3 x 3 round also gives the local
+gains, and the search jumps to their zero (at most 8 codes), which saved the walk of several rounds.
+`cancel_915` at tt (schematic view, `signoff sim` on a copy of the work tree over `f0b2d22`, other
+jobs on the machine) took 6.9 minutes in 11 .ac batches with the same code, cancellation and
+transient figures as the clean-clone run (36.89 dB, code 59/-12); `cancel_960` at ss_hot took 10.5
+minutes in 16 batches against 22, again with the same figures (40.35 dB, code -25/49).
