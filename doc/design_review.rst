@@ -211,7 +211,8 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - every corner, step 0: with a polyphase of half the R, the class-AB follower fell to 0.17
        of its DC
      - blocks
-     - polyphase kept at 604 ohm (note ``nf-penalty-vm-noise``)
+     - polyphase kept at 604 ohm (note ``nf-penalty-vm-noise``); after the VM was drawn it went to
+       402 ohm with a larger sink (B8)
      - ``benches/blocks/tap_corners.sp``
    * - B5
      - ff_cold: the wider follower's input cut the divider's range to 20.3 dB

@@ -47,59 +47,72 @@ and reason, in [`signoff/pending`](signoff/pending).
 
 ## Results
 
-Figures from `signoff run signoff/solsic.toml` as `.ci/run` ran it on a clean clone at commit
-`0827df4` (schematic netlists of every cell; corners tt, ss_cold, ss_hot, ff_cold of the lock; five
-fixed-seed mismatch samples at tt for `cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses
-listed in `signoff/pending`; the planted fault was caught. "Worst corner" is the least value for a minimum and the greatest for a
-maximum. Rows marked "(project)" are the project's own.
+Figures from `.ci/run` on a clean clone at commit `b69e1df` (`signoff run signoff/solsic.toml`; the
+vector modulator from its extraction, capacitance only, every other block from its schematic;
+corners tt, ss_cold, ss_hot, ff_cold of the lock; five fixed-seed mismatch samples at tt for
+`cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses listed in `signoff/pending`; the
+planted circuit fault was caught. `signoff run signoff/vm.toml` in the same run: SIGNOFF PASS (DRC,
+LVS, extraction, the array's row and the planted layout fault). "Worst corner" is the least value
+for a minimum and the greatest for a maximum. Rows marked "(project)" are the project's own.
 
 | row | figure | limit | tt | worst corner | state |
 |---|---|---|---|---|---|
-| cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 37.53 | 36.57 (ff_cold) | met |
-| cancel_915 | `cancel_915.cancel_db` | >= 25 dB | 36.89 | 36.02 (ff_cold) | met |
-| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 36.95 | 36.95 (tt) | met |
-| cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 36.89 | | met |
-| cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 36.74 (tt sample 1) | met |
+| cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 38.75 | 35.41 (ss_hot) | met |
+| cancel_915 | `cancel_915.cancel_db` | >= 25 dB | 37.92 | 34.45 (ss_hot) | met |
+| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 37.99 | 37.55 (ss_hot) | met |
+| cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 37.92 | | met |
+| cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 35.66 (tt sample 5) | met |
 | model_sweep | `model_sweep.min_cancel_db` | >= 25 dB | | | not built (pending) |
-| lna_gain | `lna_ac.gain_min_db` | >= 12 dB | 14.24 | 13.95 (ff_cold) | met |
-| lna_stability | `lna_stb.phase_margin_deg` | >= 45 deg | 68.61 | 57.94 (ff_cold) | met |
-| startup | `startup.max_error_mv` | <= 20 mV | 10.51 | 12.12 (ss_hot) | met |
-| nf_penalty | `noise.nf_penalty_db` | <= 2 dB | 2.587 | 2.816 (ss_cold) | missed (pending) |
-| desense | `desense.desense_db` | <= 1 dB | 0.104 | 0.104 (tt) | met |
-| ratings_lv | `ratings.lv_peak_v` | <= 1.5 V | 1.215 | 1.335 (ff_cold) | met |
+| lna_gain | `lna_ac.gain_min_db` | >= 12 dB | 14.59 | 14.44 (ff_cold) | met |
+| lna_stability | `lna_stb.phase_margin_deg` | >= 45 deg | 70.13 | 59.56 (ff_cold) | met |
+| startup | `startup.max_error_mv` | <= 20 mV | 10.65 | 12.27 (ss_hot) | met |
+| nf_penalty | `noise.nf_penalty_db` | <= 2 dB | 2.445 | 2.684 (ss_cold) | missed (pending) |
+| desense | `desense.desense_db` | <= 1 dB | 0.124 | 0.124 (tt) | met |
+| ratings_lv | `ratings.lv_peak_v` | <= 1.5 V | 1.206 | 1.327 (ff_cold) | met |
 | ratings_hv | `ratings.hv_peak_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
-| power | `power.total_mw` | <= 60 mW | 45.49 | | met |
+| power | `power.total_mw` | <= 60 mW | 49.76 | | met |
 | model_gain, model_phase | `model_agree.*` | <= 0.25 dB, <= 1.5 deg | | | not built (pending) |
-| cancel_*_stretch | `cancel_*.cancel_db` | >= 32 dB (stretch) | 36.89-37.53 | | met |
-| nf_penalty_stretch | `noise.nf_penalty_db` | <= 1 dB (stretch) | 2.587 | 2.816 (ss_cold) | missed (gates nothing) |
-| area | `area.core_um2` | reported | 852,039 um2 | | reported |
-| nf_lna (project) | `noise.nf_lna_db` | <= 4 dB | 2.908 | 2.975 (ss_hot) | met |
-| vm_coverage (project) | `vm_range.coverage_db` | >= 0 dB | 1.422 | 0.859 (ss_hot) | met |
-| vm_twofold (project) | `vm_range.twofold_ratio` | >= 1 | 1.264 | 1.058 (ss_cold) | met |
-| cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 35.12 | 29.88 (ff_cold) | met |
-| cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 31.99 | 28.98 (ff_cold) | met |
-| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 34.77 | 33.93 (ss_hot) | met |
+| cancel_*_stretch | `cancel_*.cancel_db` | >= 32 dB (stretch) | 37.92-38.75 | | met |
+| nf_penalty_stretch | `noise.nf_penalty_db` | <= 1 dB (stretch) | 2.445 | 2.684 (ss_cold) | missed (gates nothing) |
+| area | `area.core_um2` | reported | 778,023 um2 | | reported |
+| nf_lna (project) | `noise.nf_lna_db` | <= 4 dB | 2.929 | 2.993 (ss_hot) | met |
+| vm_coverage (project) | `vm_range.coverage_db` | >= 0 dB | 1.050 | 0.245 (ss_hot) | met |
+| vm_twofold (project) | `vm_range.twofold_ratio` | >= 1 | 1.307 | 1.106 (ss_cold) | met |
+| cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 32.88 | 31.73 (ff_cold) | met |
+| cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 32.43 | 32.43 (tt) | met |
+| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 34.35 | 32.46 (ss_cold) | met |
+| powerup_ratings_lv (project) | `powerup.powerup_lv_max_v` | <= 1.5 V | 1.496 | 1.579 (ss_cold) | missed (pending) |
+| powerup_ratings_hv (project) | `powerup.powerup_hv_max_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
+| vm_fullscale (`vm.toml`) | `vm_fullscale.fullscale_ma` | 1.5-2.2 mA | 1.757 | 1.934 (ff_cold) | met |
 
 Figures of the same run that no row bounds, per corner tt / ss_cold / ss_hot / ff_cold:
 
 | figure | value |
 |---|---|
 | Norton current per side at -20 dBm (`lna_ac.i_norton_ma`) | 1.675 / 1.568 / 1.545 / 1.768 mA |
-| gain with the canceller disabled (`lna_ac.gain_dis_min_db`) | 18.45 / 18.75 / 18.48 / 18.19 dB |
-| gain step, disabled to full code (`lna_ac.gain_step_db`) | 5.44 / 4.15 / 5.13 / 5.25 dB |
-| S11, worst in band (`lna_ac.s11_max_db`) | -9.4 / -8.2 / -8.7 / -10.0 dB |
-| common-mode loop phase margin, enabled (`lna_stb.phase_margin_cm_en_deg`) | 68.6 / 78.2 / 84.7 / 57.9 deg |
-| noise shares of the VM / polyphase / buffer (`noise.share_*`) at 860 MHz | 0.59 / 0.67 / 0.57 / 0.61; 0.19 / 0.20 / 0.17 / 0.23; 0.04 at every corner |
-| follower's least current over its DC, step 0 (`ratings.hvbuf_imin_ratio`) | 0.53 / 0.50 / 0.41 / 0.59 |
-| VM tail per axis (`vm_range.tail_per_axis_ma`) | 12.08 / 11.21 / 11.36 / 12.90 mA |
-| VM pair and tail margins, code 0 and full code, least (`startup.vm_*_margin_*`) | pair 47 / 147 / 95 / 38 mV, tail 143 / 169 / 89 / 168 mV |
-| VM gate load from code 0 to full (`vm_range.gate_load_pct`, `_deg`) | 2.9 / 3.0 / 3.3 / 2.4 %, 0.12 / 0.21 / 0.15 / 0.13 deg |
-| idle currents from vdd / vddh (`startup.idd_idle_ma`, `iddh_idle_ma`) | 28.7 / 26.0 / 27.2 / 30.2 mA, 3.5 / 3.0 / 3.0 / 4.0 mA |
+| gain with the canceller disabled (`lna_ac.gain_dis_min_db`) | 18.00 / 18.25 / 17.98 / 17.78 dB |
+| gain step, disabled to full code (`lna_ac.gain_step_db`) | 4.86 / 3.80 / 4.68 / 4.61 dB |
+| S11, worst in band (`lna_ac.s11_max_db`) | -8.6 / -7.4 / -7.7 / -9.5 dB |
+| noise shares of the VM / polyphase / buffer (`noise.share_*`) | 0.60 / 0.70 / 0.59 / 0.63; 0.13 / 0.13 / 0.11 / 0.16; 0.03 at every corner |
+| follower's least current over its DC, step 0 (`ratings.hvbuf_imin_ratio`) | 0.38 / 0.33 / 0.29 / 0.43 |
+| VM tail per axis (`vm_range.tail_per_axis_ma`) | 12.02 / 11.20 / 11.35 / 12.83 mA |
+| VM gate load from code 0 to full (`vm_range.gate_load_pct`, `_deg`) | 3.1 / 3.3 / 3.2 / 2.9 %, 0.05 / 0.13 / 0.10 / 0.02 deg |
+| leak at code 0, transient against .ac at 915 MHz (`cancel_915.leak_ls_change_pct`) | -5.3 / -3.1 / -4.2 / -7.9 % |
+| idle currents from vdd / vddh (`startup.idd_idle_ma`, `iddh_idle_ma`) | 28.6 / 26.0 / 27.2 / 30.0 mA, 4.8 / 4.1 / 4.1 / 5.4 mA |
+
+The `vm_margins` bench has no row yet, so the run above did not simulate it. Run alone
+(`signoff sim signoff/solsic.toml vm_margins`) on the design of `b69e1df` it gives the least pair and
+tail margins at code 0 and full code as pair 68.5 / 153.2 mV and tail 121.7 / 163.0 mV at tt /
+ss_cold (extracted view). At ss_hot and ff_cold it was run on the schematic view with the earlier
+polyphase, buffer sink and inductor, none of which sets these DC levels, and whose DC margins
+equalled the extraction's within 0.01 mV at tt: the pair keeps 110.7 / 58.3 mV at code 0 and the
+tail 74.5 / 147.8 mV at full code.
 
 The cancel rows take the best of the transient at the selected code and .ac at +-1 LSB on each axis;
 the `_transient` rows hold the transient part alone, read once the residue has stopped moving
 (less than 3% between the last two windows of six periods). The area counts the DC path's inductor
-(0.59 mm2 with its keep-out) outside the layout factor of 3 that the device area takes.
+(with its keep-out) outside the layout factor of 3 that the device area takes; the drawn array
+alone is 86,817 um2 (`vm.area_um2`).
 
 ## Run it
 
@@ -116,9 +129,11 @@ make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl
 make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 45 minutes on 8 cores (`.ci/run` on a clean clone at commit `0827df4`, the planted
-fault's rerun 3 minutes of it), above the 30 minutes CI aims at; the trim searches and the settled
-transients of the cancel benches are most of it.
+`make check` took 86 minutes on 8 cores (`.ci/run` on a clean clone at commit `b69e1df`, 5177 s,
+the planted circuit fault's rerun 9 minutes of it), far above the 30 minutes CI aims at. The
+extracted array has 3128 devices against the schematic's 1320 (800 of them the dummies, all on vss),
+which doubles the time of every simulation; the trim searches and the settled transients of the
+cancel benches are most of it.
 
 ## Layout of the repository
 

@@ -41,9 +41,10 @@ figure is vdd across the VM's slice switches, the same as in the steady ratings.
 
 **Later: the drawn VM and the faster ramp.** With the ramps at 0.5 us, the polyphase at 402 ohm with
 3 pF coupling caps and the VM extracted (`signoff sim signoff/solsic.toml powerup`, a copy of the work
-tree before the commit that drew the VM into every row, other jobs on the machine), the lv figure is
+tree holding the design of `b69e1df`, other jobs on the machine), the lv figure is
 1.579 V at ss_cold and 1.496 V at tt, both on a VM pair's gate against its bulk with vdd first, at the
-end of the vddh ramp; hv is unchanged (vddh). Each order took about six minutes at ss_cold. The gate
+end of the vddh ramp; hv is unchanged (vddh). The clean-clone run at `b69e1df` gave 1.496 / 1.579 /
+1.503 / 1.435 V at tt / ss_cold / ss_hot / ff_cold. Each order took about six minutes at ss_cold. The gate
 is held to vcm through 20 kohm against about 4 pF (80 ns), so a ramp of b's DC by about 1 V in 0.5 us
 lifts it by about 0.16 V, against 0.05 V in 1.5 us (estimated from the time constant, not
 simulated); on top of that the 20 MHz tap reaches the I gates at about three times the 915 MHz
