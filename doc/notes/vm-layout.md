@@ -132,8 +132,9 @@ and 0.8 um tall over its Via4, and the window now lies 6 um above the row bounda
 ## Open
 
 out still carries about 850 fF of wiring, where 500 fF was aimed for, and the pair strips' own
-Metal1 would need another strip layout to go below about 330 fF. lna_ac and the other rows of
-solsic have not been run with this extracted vm. A gate track fed from one end lags at its far
+Metal1 would need another strip layout to go below about 330 fF. Every row of solsic ran on this
+extracted vm in the clean-clone run at `b69e1df`, after the polyphase, the buffer's sink and the
+inductor were retuned for it (notes `ppf-gate-load`, `vm-out-load`). A gate track fed from one end lags at its far
 unit by an estimated 10 ps (about 90 ohm of Metal4 and 250 fF), which no bench has simulated,
 since wire resistance is not extracted (parasitics "c"). The antenna and density rules were not
 run.
