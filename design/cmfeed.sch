@@ -10,7 +10,7 @@ C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -40 0 0 0 {name=l2 lab=ct}
 C {lab_pin.sym} 0 30 0 1 {name=l3 lab=out_n}
 C {lab_pin.sym} 30 30 0 1 {name=l4 lab=vss}
-T {L1: 21.1 nH differential, Q 10.0 at 915 MHz by the lumped model; 7 turns and d set for the flattest gain over 860-960 MHz (tt) with the drawn VM's 0.85 pF of out wiring, its devices, the LNA and the load. w=15u keeps the DC drop per half to 13 mA x 7.5 ohm} 80 -20 0 0 0.15 0.15 {}
+T {L1: 21.1 nH differential, Q 10.0 at 915 MHz by the lumped model's equations (not simulated); 7 turns and d set for the flattest gain over 860-960 MHz (tt) with the drawn VM's 0.85 pF of out wiring, its devices, the LNA and the load. w=15u keeps the DC drop per half to 13 mA x 7.5 ohm} 80 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MF l=0.2u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l5 lab=ct}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=cmg}

@@ -28,7 +28,8 @@ C {lab_pin.sym} -320 0 0 0 {name=l13 lab=sk_p}
 C {lab_pin.sym} -280 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -280 0 0 1 {name=l15 lab=vss}
 T {Mk: 24 x 12u/0.5u ng=2: 24 x the vbh reference diode, whose mirror gives 80-90 uA over the corners (about 2 mA): the
-polyphase at 402 ohm draws half as much again as at 604 ohm, and 17 units left the follower at 0.13 of its DC at its trough} -240 -20 0 0 0.2 0.2 {}
+polyphase at 402 ohm draws half as much again as at 604 ohm; there 22 units kept the follower at 0.32 of its DC at its trough
+(ss_cold), and at 302 ohm 17 units left it at 0.11} -240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -500 100 0 0 {name=Ckp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} -500 70 0 1 {name=l16 lab=x_n}
 C {lab_pin.sym} -500 130 0 1 {name=l17 lab=sk_p}

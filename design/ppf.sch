@@ -64,7 +64,7 @@ C {lab_pin.sym} 600 330 0 1 {name=p32 lab=vcm}
 T {CC*: cap_cmim 44.6u x 44.6u (~3 pF) coupling cap. No separate shunt cap: the VM gate load (~0.8 pF of gates per net,
 code-dependent, and ~0.4 pF of the drawn array's wiring) is already more than the shunt the step-down needs; CC against it
 steps the gate down to 0.72 of the polyphase node, and CC's load on the polyphase gives the rest: about 0.13 V peak per gate
-side for 0.55 V at b. 3 pF rather than 2 pF gives 6% more gate signal for the same buffer current.
+side for 0.55 V at b (by the network's equations). 3 pF rather than 2 pF gives 6% more gate signal for the same buffer current.
 CC bottom plate (MINUS) at the gate, CQ bottom plate at b (the low-impedance side), CI bottom plate at vss.
 RB*: rppd 0.5u x 40u, ~20 kohm to vcm: its noise is shunted by ~4 pF at the gate (corner ~2 MHz), no DC current.} -1200 500 0 0 0.2 0.2 {}
 T {Estimates (not extracted, they leave when drawn): b_p/b_n route from hvbuf ~20 fF + CQ bottom plate ~3 fF (1% of C);

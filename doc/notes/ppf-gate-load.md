@@ -29,5 +29,7 @@ Fix: the polyphase at 402 ohm and 435 fF (same RC) and a 3 pF coupling cap, whic
 equations gives 0.128 V per gate side for 0.55 V at b against 0.125 V before the layout. Coverage at
 tt is then 1.05 dB (same run, second layout). Half the R (302 ohm, 580 fF) gave 1.43 dB but left the
 class-AB follower at 0.13 of its DC at its trough (`ratings.hvbuf_imin_ratio`, tt; 0.11 at
-ss_cold); at 402 ohm with the buffer's sink at 24 units in place of 17 it keeps 0.37 (tt) and 0.32
-(ss_cold) with 22 units, and `power` at tt rose from 45.7 to 48.6 mW.
+ss_cold) with the sink at 17 units. At 402 ohm a sink of 22 units kept 0.37 (tt) and 0.32 (ss_cold),
+with `power` at tt at 48.6 mW; the sink went to 24 units, and the clean-clone run at `b69e1df` gives
+0.38 / 0.33 / 0.29 / 0.43 at tt / ss_cold / ss_hot / ff_cold and 49.8 mW at tt. ss_hot stays under
+the plan's 0.30 (pending row `hvbuf-trough`).
