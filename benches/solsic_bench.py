@@ -125,6 +125,28 @@ class Env:
         return res
 
 
+def bits(code, n):
+    return [(abs(code) >> k) & 1 for k in range(n)]
+
+
+# vdd as the harness sets it, for the pin levels below
+PIN_LEVEL = "let vdd_level = @vvdd[dc]\n"
+
+
+def pin_lines(d, i, q):
+    """Control lines that set the step and code pins of the harness at vdd_level. A changed DC
+    source needs no reset: alterparam with reset parses the whole deck again, which took two thirds
+    of each code's time with the extracted array."""
+    if not (0 <= d <= 31 and abs(i) <= 63 and abs(q) <= 63) or int(d) != d or int(i) != i or int(q) != q:
+        fail("pins: step %r, code %r, %r out of range" % (d, i, q))
+    levels = [("vd%d" % k, b) for k, b in enumerate(bits(d, 5))]
+    levels.append(("visg", 1 if i < 0 else 0))
+    levels += [("vim%d" % k, b) for k, b in enumerate(bits(i, 6))]
+    levels.append(("vqsg", 1 if q < 0 else 0))
+    levels += [("vqm%d" % k, b) for k, b in enumerate(bits(q, 6))]
+    return "".join("alter @%s[dc] = %d * vdd_level\n" % (name, b) for name, b in levels)
+
+
 # The code pins and the VM's own nodes move with the code; a nodeset left on them from another code
 # sends Newton back to gmin stepping.
 MOVES_WITH_CODE = re.compile(r"^(dstep\d|[iq]_sgn|[iq]_mag\d|sic_en)$|^xcore\.xvm\.")

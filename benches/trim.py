@@ -2,7 +2,7 @@
 import cmath
 import math
 
-from solsic_bench import echo_complex, phasor, log, fail, rx_emf_peak_per_side
+from solsic_bench import echo_complex, phasor, log, fail, rx_emf_peak_per_side, pin_lines, PIN_LEVEL
 
 TAP_PIN = 1.5
 MAXC = 63
@@ -20,8 +20,10 @@ class Trim:
         self.runs = 0
 
     def _cal_block(self, d, k):
-        s = ("alterparam dstep=%d\nalterparam icode=0\nalterparam qcode=0\nreset\n"
-             "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 %g %g\n" % (d, self.f, self.f))
+        # the RX sources set to zero here: an altered value stays for the later analyses
+        s = pin_lines(d, 0, 0) + ("alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\n"
+                                  "alter @vrxp[acmag]=0\nalter @vrxn[acmag]=0\nac lin 1 %g %g\n"
+                                   % (self.f, self.f))
         s += echo_complex("c%dP" % k, "v(tap_p)") + echo_complex("c%dX" % k, "v(xcore.x_p)")
         return s
 
@@ -29,18 +31,19 @@ class Trim:
         """One code at a calibrated step: tap EMF for 1.5 V at the pin, RX phase phi against it."""
         at = self.tap_emf(d)
         prx = self.rx_phase(d)
-        s = ("alterparam dstep=%d\nalterparam icode=%d\nalterparam qcode=%d\nreset\n"
-             "alter @vtapp[acmag]=%.9g\nalter @vtapn[acmag]=%.9g\n"
-             "alter @vrxp[acmag]=%.9g\nalter @vrxn[acmag]=%.9g\n"
-             "alter @vrxp[acphase]=%.9g\nalter @vrxn[acphase]=%.9g\n"
-             "ac lin 1 %g %g\n" % (d, i, q, at, at, self.a_rx, self.a_rx, prx, prx + 180, self.f, self.f))
+        s = pin_lines(d, i, q) + (
+            "alter @vtapp[acmag]=%.9g\nalter @vtapn[acmag]=%.9g\n"
+            "alter @vrxp[acmag]=%.9g\nalter @vrxn[acmag]=%.9g\n"
+            "alter @vrxp[acphase]=%.9g\nalter @vrxn[acphase]=%.9g\n"
+            "ac lin 1 %g %g\n" % (at, at, self.a_rx, self.a_rx, prx, prx + 180, self.f, self.f))
         return s + echo_complex("o%dO" % k, "v(out_p)-v(out_n)")
 
     def _batch(self, steps, codes):
         """One ngspice run: calibrate each step in `steps` (tap source only, code 0), or run
         `codes` at steps already calibrated (never both: the codes need the calibration)."""
         self.batches += 1
-        ctl = "".join(self._cal_block(d, k) for k, d in enumerate(steps))
+        ctl = PIN_LEVEL
+        ctl += "".join(self._cal_block(d, k) for k, d in enumerate(steps))
         ctl += "".join(self._code_block(d, i, q, k) for k, (d, i, q) in enumerate(codes))
         res = self.env.run("%s_ac%02d" % (self.name, self.batches),
                            self.env.deck("%s trim batch %d" % (self.name, self.batches),

@@ -36,6 +36,7 @@ def main():
     log("vm_margins: %d pair and %d tail devices" % (sum(r[1] == "pair" for r in roles),
                                                       sum(r[1] == "tail" for r in roles)))
     env.guess({"sic": 1})
+    found = []
     for tag, i, q in STATES:
         # PSP's vsat is vds - vdsat, either way round
         ctl = "op\n" + "".join("echo \"RES m%d $&@n.%s.nsg13_lv_nmos[vsat]\"\n"
@@ -49,6 +50,8 @@ def main():
             v, dev = least(vals, [roles[k][0] for k in sel])
             log("vm_margins %s: least %s margin %.1f mV at %s" % (tag, role, v, dev))
             figure("vm_%s_margin_%s_mv" % (role, tag), v)
+            found.append(v)
+    figure("vm_margin_least_mv", least(found, ["pair code 0", "tail code 0", "pair full", "tail full"])[0])
 
 
 if __name__ == "__main__":

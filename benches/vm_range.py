@@ -1,6 +1,6 @@
 """VM coverage and twofold linearity margin at the least attenuating step."""
 from solsic_bench import Env, figure, log, fail, echo_complex, echo_real, phasor, need, rx_emf_peak_per_side
-from solsic_bench import CORE
+from solsic_bench import CORE, PIN_LEVEL, pin_lines
 from netlist_walk import core_devices, vm_roles
 
 FREQS = (860e6, 915e6, 960e6)
@@ -20,23 +20,23 @@ def main():
     tails = {ax: [r[0] for r in roles if r[1:] == ("tail", ax)] for ax in ("i", "q")}
     if not tails["i"] or not tails["q"]:
         fail("no VM tail devices found in the netlist")
-    ctl = "alterparam sic=1\nreset\nop\n"
+    ctl = PIN_LEVEL + "op\n"
     for ax in ("i", "q"):
         ctl += "let sum_%s = 0\n" % ax
         ctl += "".join("let sum_%s = sum_%s + abs(@n.%s.nsg13_lv_nmos[ids])\n" % (ax, ax, n) for n in tails[ax])
         ctl += echo_real("tail_" + ax, "sum_" + ax)
     for k, f in enumerate(FREQS):
         for tag, i, q in (("n", 0, 0), ("i", 63, 0), ("q", 0, 63)):
-            ctl += "alterparam icode=%d\nalterparam qcode=%d\nreset\n" % (i, q)
-            if tag == "n":
-                ctl += "alter @vrxp[acmag]=1\nalter @vrxn[acmag]=1\n"
-            else:
-                ctl += "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\n"
+            ctl += pin_lines(0, i, q)
+            # one source at a time: an altered value stays for the later analyses
+            rx, tap = (1, 0) if tag == "n" else (0, 1)
+            ctl += ("alter @vrxp[acmag]=%d\nalter @vrxn[acmag]=%d\n"
+                    "alter @vtapp[acmag]=%d\nalter @vtapn[acmag]=%d\n" % (rx, rx, tap, tap))
             ctl += "ac lin 1 %g %g\n" % (f, f)
             ctl += echo_complex("%s%d" % (tag, k), "i(vshp)") + echo_complex("p%s%d" % (tag, k), "v(tap_p)")
     for tag, i, q in (("z", 0, 0), ("f", 63, 63)):
-        ctl += ("alterparam icode=%d\nalterparam qcode=%d\nreset\n"
-                "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 915e6 915e6\n" % (i, q))
+        ctl += pin_lines(0, i, q) + ("alter @vrxp[acmag]=0\nalter @vrxn[acmag]=0\n"
+                                     "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\nac lin 1 915e6 915e6\n")
         ctl += echo_complex("gi" + tag, "v(xcore.gi_p)/v(xcore.b_p)")
         ctl += echo_complex("gq" + tag, "v(xcore.gq_p)/v(xcore.b_p)")
     res = env.run("vm_range", env.deck("vm_range", {"dstep": 0}, ctl, extra=SHORT))

@@ -22,14 +22,14 @@ C {lab_pin.sym} -280 -170 0 1 {name=l10 lab=b_p}
 C {lab_pin.sym} -280 -200 0 1 {name=l11 lab=vss}
 T {Mf: 52 x 10u/0.45u ng=2 (520u): output impedance 58.6 ohm at ss_hot on 1.53 mA (32 units gave 67 ohm);
 its input capacitance takes ~0.9 dB off the divider's range; same unit as the vbx replica in bias_hv} -240 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 0 0 0 {name=Mkp l=0.5u w=12u ng=2 m=24 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 0 0 0 {name=Mkp l=0.5u w=12u ng=2 m=28 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l12 lab=b_p}
 C {lab_pin.sym} -320 0 0 0 {name=l13 lab=sk_p}
 C {lab_pin.sym} -280 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -280 0 0 1 {name=l15 lab=vss}
-T {Mk: 24 x 12u/0.5u ng=2: 24 x the vbh reference diode, whose mirror gives 80-90 uA over the corners (about 2 mA): the
-polyphase at 402 ohm draws half as much again as at 604 ohm; there 22 units kept the follower at 0.32 of its DC at its trough
-(ss_cold), and at 302 ohm 17 units left it at 0.11} -240 -20 0 0 0.2 0.2 {}
+T {Mk: 28 x 12u/0.5u ng=2: 28 x the vbh reference diode, whose mirror gives 80-90 uA over the corners (about 2.4 mA): the
+polyphase at 402 ohm draws half as much again as at 604 ohm; there 24 units kept the follower at 0.29 of its DC at its trough
+and 26 units 0.31 (ss_hot, drawn VM), and at 302 ohm 17 units left it at 0.11} -240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -500 100 0 0 {name=Ckp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} -500 70 0 1 {name=l16 lab=x_n}
 C {lab_pin.sym} -500 130 0 1 {name=l17 lab=sk_p}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 480 -200 0 0 {name=l23 lab=x_n}
 C {lab_pin.sym} 520 -170 0 1 {name=l24 lab=b_n}
 C {lab_pin.sym} 520 -200 0 1 {name=l25 lab=vss}
 T {as on the p side} 560 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=Mkn l=0.5u w=12u ng=2 m=24 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=Mkn l=0.5u w=12u ng=2 m=28 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l26 lab=b_n}
 C {lab_pin.sym} 480 0 0 0 {name=l27 lab=sk_n}
 C {lab_pin.sym} 520 30 0 1 {name=l28 lab=vss}

@@ -5,7 +5,7 @@ solsic's plan was read three times before and during the build. The first round 
 the plan before any circuit existed. The second round (R12 to R17, and case S1) read the plan again
 after the first cut's figures. The third round (T1 to T13) was one independent reviewer's reading of
 a proposed change of the VM's output, given only the specification and the changed plan; the change
-was not built, for the reasons below. B1 to B11 are faults that the build's own runs found, B8 to B11
+was not built, for the reasons below. B1 to B15 are faults that the build's own runs found, B8 to B15
 once the VM was drawn and extracted.
 
 Each row names the failing case, its severity, the fix or the reason for none, and the run that
@@ -260,3 +260,32 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
        the pairs); the solver aid stays and its effect on the figures is stated (note
        ``bench-op-disabled-floating``)
      - the five short benches without ``rshunt`` at four corners, outside CI
+   * - B12
+     - ss_hot, extracted view: with the polyphase at 402 ohm the class-AB follower fell to 0.29 of
+       its DC at its trough (step 0) against the plan's 0.30
+     - margin
+     - the sink at 28 units (0.32 at ss_hot, 52.1 mW at tt by ``power``; note ``ppf-gate-load``)
+     - ``ratings.hvbuf_imin_ratio``
+   * - B13
+     - CI under its full load: the cancel runs took up to 28 of the 30 minutes that signoff allows a
+       bench, most of them in the trim search's re-read decks and the dummy devices
+     - blocks
+     - the trim search and ``vm_range`` set the code pins with ``alter`` and no ``reset``; the dummy
+       ring keeps two fingers beside each unit row (2364 extracted MOS devices against 3128; notes
+       ``trim-ac-op-cost``, ``ci-time-extracted``)
+     - ``cancel_*`` and ``desense`` run times in the clean-clone run; ``PinLevels`` tests
+   * - B14
+     - every corner, full code at step 0: the canceller path's gain at the full tap is 1.4-1.9%
+       below its .ac gain (VM pairs 0.8-1.2%, follower 0.3-0.65%), against the plan's 1%
+     - margin
+     - open: a wider linear range per VM unit, weighed against the noise (note
+       ``path-large-signal``, ``doc/error-budget.md``)
+     - ``path_gain.path_ls_error_pct`` (row ``path_large_signal``)
+   * - B15
+     - the cancel transients at 40 steps per carrier period: gear misreads capacitor currents at
+       the carrier by about 0.8%, and ``cancel_915`` at tt read 32.41 dB against 33.85 dB at 160
+       steps
+     - minor
+     - none: the coarse step reads low, the safe side, and the finer one would take a transient
+       from about 7 to 25 minutes in CI (note ``cancel-transient-step``)
+     - the two runs of the note, outside CI

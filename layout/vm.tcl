@@ -53,6 +53,7 @@ set pmos [dict merge [sg13g2::sg13_lv_pmos_defaults] $common]
 set devices {
     vm_pair  {sg13g2::sg13_lv_nmos_draw nmos {w 3 l 0.13 nf 4}}
     vm_tail  {sg13g2::sg13_lv_nmos_draw nmos {w 4 l 0.5 nf 4}}
+    vm_tail2 {sg13g2::sg13_lv_nmos_draw nmos {w 4 l 0.5 nf 2}}
     vm_n05   {sg13g2::sg13_lv_nmos_draw nmos {w 0.5 l 0.13 nf 1}}
     vm_n1    {sg13g2::sg13_lv_nmos_draw nmos {w 1 l 0.13 nf 1}}
     vm_p1    {sg13g2::sg13_lv_pmos_draw pmos {w 1 l 0.13 nf 1}}
@@ -206,27 +207,28 @@ set udiff {out free vss sa1 sa2 sb1 sb2}
 array set ux {ts 0.6 g_p 5.3 g_n 9.5 tc 14.2 out_p 3.2 vss 7.4 out_n 11.6}
 set ytap [expr {$ydev + 2.725 + 4 * $TP}]
 
-proc unit_body {name dummy} {
-    global ydev ugate udiff ux ywin ytap UW rhead TP ytrack_top
+# kind: unit, or a dummy place. A left or right dummy, beside a unit row, keeps the two fingers of
+# its tail strip next to the array, where the unit's strips at 12.41 and 2.41 have their last two.
+# A row dummy, in the top and bottom rows and the corners, keeps no device.
+proc unit_body {name kind} {
+    global ydev ugate udiff ux ywin ytap UW rhead TP ytrack_top ends
     load $name -silent
-    set T {vss sa1 vss sa2 vss}
-    set C {vss sb1 vss sb2 vss}
-    set P {sa1 out_p sb2 out_p sa1}
-    set N {sa2 out_n sb1 out_n sa2}
-    set PG {g_p g_n g_n g_p}
-    set NG {g_n g_p g_p g_n}
-    if {$dummy} {
-        foreach v {T C P N} { set $v {vss vss vss vss vss} }
-        foreach v {PG NG} { set $v {vss vss vss vss} }
-        set TG {vss vss vss vss}
-        set CG {vss vss vss vss}
-    } else {
-        set TG {ts ts ts ts}
-        set CG {tc tc tc tc}
+    set dummy [expr {$kind ne "unit"}]
+    switch $kind {
+        unit {
+            set strips [list \
+                {vm_tail 2.41 {vss sa1 vss sa2 vss} {ts ts ts ts}} \
+                {vm_pair 5.99 {sa1 out_p sb2 out_p sa1} {g_p g_n g_n g_p}} \
+                {vm_pair 8.83 {sa2 out_n sb1 out_n sa2} {g_n g_p g_p g_n}} \
+                {vm_tail 12.41 {vss sb1 vss sb2 vss} {tc tc tc tc}}]
+        }
+        left { set strips {{vm_tail2 13.29 {vss vss vss} {vss vss}}} }
+        right { set strips {{vm_tail2 1.53 {vss vss vss} {vss vss}}} }
+        row { set strips {} }
     }
-    row $ydev [list \
-        [list vm_tail 2.41 $T $TG] [list vm_pair 5.99 $P $PG] \
-        [list vm_pair 8.83 $N $NG] [list vm_tail 12.41 $C $CG]] $ugate $udiff
+    row $ydev $strips $ugate $udiff
+    # a dummy's vss diffusion track keeps the full unit's length
+    if {$dummy} { lappend ends(d,vss) 0.65 14.17 }
     tap p $ytap 0.4 [expr {$UW - 0.4}]
     set yv [ytrack $ydev d $udiff vss]
     m3line vss $ux(vss) [expr {$yv - 0.2}] [expr {$ytrack_top + 0.2}] [list d $yv g $ytap]
@@ -274,8 +276,11 @@ proc unit_body {name dummy} {
     }
     finish $name
 }
-unit_body vm_unit 0
-unit_body vm_dummy 1
+unit_body vm_unit unit
+# Across a side edge a unit's outer tail strip faces the dummy's, 0.98 um of field between their
+# diffusions, and two fingers carry its poly on at the same pitch. The nearest device of the row
+# above or below lies 19 um from a unit's diffusion, beyond the reach of stress and lithography.
+foreach kind {left right row} { unit_body vm_dummy_$kind $kind }
 
 # ---- vm_slice_ctl: one row of single-finger devices, NMOS then PMOS in one N-well
 # {cell drain gate source}, in the schematic's order
@@ -370,7 +375,16 @@ for {set k 1} {$k <= 5} {incr k} {
 load vm -silent
 for {set r 0} {$r < $NR} {incr r} {
     for {set c 0} {$c < $NC} {incr c} {
-        place [expr {[info exists at($r,$c)] ? "vm_unit" : "vm_dummy"}] [expr {$c * $UW}] [expr {$r * $UH}]
+        if {[info exists at($r,$c)]} {
+            set cell vm_unit
+        } elseif {$r >= 1 && $r <= 9 && $c == 0} {
+            set cell vm_dummy_left
+        } elseif {$r >= 1 && $r <= 9 && $c == $NC - 1} {
+            set cell vm_dummy_right
+        } else {
+            set cell vm_dummy_row
+        }
+        place $cell [expr {$c * $UW}] [expr {$r * $UH}]
     }
 }
 
@@ -571,7 +585,7 @@ pin vss metal6 [expr {$AW / 2}] $ybar(vss_bottom) $idx
 finish vm
 
 # ---- write
-foreach c {vm_pair vm_tail vm_n05 vm_n1 vm_p1 vm_p2 vm_rppd vm_rppd_h vm_unit vm_dummy vm_slice_ctl vm} {
+foreach c {vm_pair vm_tail vm_tail2 vm_n05 vm_n1 vm_p1 vm_p2 vm_rppd vm_rppd_h vm_unit vm_dummy_left vm_dummy_right vm_dummy_row vm_slice_ctl vm} {
     load $c
     save $c
 }

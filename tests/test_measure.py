@@ -219,6 +219,34 @@ class TrimJump(unittest.TestCase):
         self.assertEqual(t.local_zero((0, 63, 5)), (0, 63, 5))
 
 
+class PinLevels(unittest.TestCase):
+    def levels(self, d, i, q):
+        out = {}
+        for line in solsic_bench.pin_lines(d, i, q).splitlines():
+            name, level = line.split("@")[1].split("[dc] = ")
+            out[name] = int(level.split()[0])
+        return out
+
+    def test_known_code(self):
+        p = self.levels(5, -3, 40)
+        self.assertEqual([p["vd%d" % k] for k in range(5)], [1, 0, 1, 0, 0])
+        self.assertEqual((p["visg"], p["vqsg"]), (1, 0))
+        self.assertEqual([p["vim%d" % k] for k in range(6)], [1, 1, 0, 0, 0, 0])
+        self.assertEqual([p["vqm%d" % k] for k in range(6)], [0, 0, 0, 1, 0, 1])
+
+    def test_sign_either_axis(self):
+        self.assertEqual(self.levels(0, 7, -7)["visg"], 0)
+        self.assertEqual(self.levels(0, 7, -7)["vqsg"], 1)
+
+    def test_every_pin_once(self):
+        self.assertEqual(len(solsic_bench.pin_lines(0, 0, 0).splitlines()), 19)
+
+    def test_out_of_range_fails(self):
+        for bad in ((32, 0, 0), (0, 64, 0), (0, 0, -64), (-1, 0, 0), (0, 2.5, 0)):
+            with self.assertRaises(SystemExit):
+                solsic_bench.pin_lines(*bad)
+
+
 class NodesetGuess(unittest.TestCase):
     PRINTED = "\n".join(["out_p = 5.9399045110e-01", "vvdd#branch = -2.1e-02",
                          "n.xcore.xm1.nsg13_lv_nmos#gp = 9.6e-01", "i_mag3 = 1.2",

@@ -13,25 +13,31 @@ magnitude). The items add linearly to a worst case and in quadrature to a typica
 | I/Q amplitude from RC spread | in the line above | the full scale per axis spreads 0.94-1.31 between the axes over corners and band (`vm_range`); the code pick sees it |
 | DAC mismatch after the +-1 LSB search, 3 sigma | 0.44% | largest carry, sigma 0.069 LSB on the worse axis (`benches/blocks/vm_mismatch.py`, ten seeds, tt, schematic netlists of commit `59d6c93`) |
 | drift over +-10 K after a trim | 1.17% | trim at 27 C gives 46.4 dB in .ac; the same code gives 44.9 dB at 17 C and 38.6 dB at 37 C, whose whole residue is taken (`benches/blocks/drift.py`, tt, 915 MHz, schematic netlists of commit `59d6c93`) |
-| large-signal error at the selected code | 3.25% | transient residue less the .ac residue at the same code, worst of the cancel benches: 915 MHz at ff_cold, 28.98 dB against 50.37 dB (`.ci/run` on a clean clone at commit `0827df4`) |
+| large-signal change of the path at the selected code | 1.58% | the canceller path alone, tap pins to the current into a held `out`, transient at the full tap against .ac, worst of the four corners: ss_hot at step 0, code (52, -8) (`path_gain --code`, extracted vm, copy of commit `1de2c1f`; note `path-large-signal`) |
 | model | 0.6% | the plan's allowance; the model is not built |
 
 | sum | share | cancellation |
 |---|---|---|
-| linear | 7.2% | 22.8 dB |
-| root sum of squares | 3.9% | 28.1 dB |
+| linear | 5.5% | 25.1 dB |
+| root sum of squares | 2.7% | 31.3 dB |
 
 ## What it says
 
-The linear sum misses 27 dB and 25 dB. One item is far over its allowance: the large-signal error
-of the path at the selected code, 3.25% against the plan's 0.5%. The transient cancellation rows are
-still met at every corner (29.0 dB and more), because the other items rarely add at their worst,
-but the budget shows no margin. The large-signal error is read as the gap between the transient and
-the .ac cancellation at the same code; it holds the LNA's own large-signal Norton current as well as
-the canceller's compression, and the two are not separated yet. Drift at +10 K is the second item
-over its allowance (1.17% against 0.7%).
+The linear sum misses 27 dB and only just clears 25 dB. The large-signal change of the canceller
+path is three times its 0.5% allowance. At full code and step 0 it reaches 1.4% to 1.9% at every
+corner, and the VM's pairs take about two thirds of it and the follower most of the rest (row
+`path_large_signal`). Drift at +10 K is the second item over its allowance (1.17% against 0.7%).
+
+The earlier reading of this line, 3.25%, took the gap between the transient and the .ac
+cancellation at the same code. That gap also holds the transient's own numerical error. At the 40
+steps per carrier period of the cancel benches, gear misreads a capacitor's current at the carrier
+by about 0.8%. Rerun at 160 steps per period, the `cancel_915` transients at tt (step 1, code 61,
+-13, extracted vm, copy of the work tree over `1de2c1f` with the buffer's sink at 26 units) gave
+33.85 dB against 32.41 dB at 40 steps, with the reference 0.95% higher and the residue 4.06 mV
+against 4.74 mV. The coarse step reads the transient cancellation low there, and the cancel rows keep
+it for its run time (a 160-step transient took 750 s against about 200 s).
 
 The unit size of the current arrays stays: mismatch is a third of its 0.8% allowance at the
-present unit (6u/0.13u pairs, 8u/0.5u tails, 3.9 kohm degeneration per unit). A smaller unit would
-save gate capacitance at the polyphase, which would help the noise; that trade is left until the
-large-signal error is understood, since it decides the budget.
+present unit (6u/0.13u pairs, 8u/0.5u tails, 3.9 kohm degeneration per unit). The VM's share of the
+large-signal change asks for a wider linear range per unit (more degeneration, or a smaller gate
+swing with more units), which is the next change to weigh against the noise.

@@ -20,3 +20,26 @@ part. It was not built.
 **Open.** Dropping the dummies alone (devices with every terminal on vss) through the project's own
 extracted netlist would be exact and save about a quarter of the devices; the model pick of the next
 issue replaces the trim searches, which are most of the run.
+
+**Later.** The dummy ring now keeps two tail fingers beside each unit row and no other device (note
+`vm-layout`, section Dummies), and the extracted array holds 2,364 MOS devices, 36 of them dummies,
+with the same capacitors. `signoff sim signoff/solsic.toml lna_ac --corner tt` ran on two scratch
+copies of the working tree over 1de2c1f that differed only in the layout, three times each in turn,
+with the load average between 8 and 12 from other work on the 8 cores. Both lna_ac decks were then
+run side by side with ngspice alone, under a load near 13, and so was the transient of cancel_915
+at tt at the code (59, -12) that an earlier run of the bench had picked, with the same netlists.
+
+| At tt, extracted vm | 50 full dummies | Two fingers beside the rows |
+|---|---|---|
+| lna_ac, signoff sim, wall clock (three runs) | 135, 164, 160 s | 125, 116, 159 s |
+| lna_ac, signoff sim, CPU (three runs) | 134, 162, 157 s | 124, 115, 156 s |
+| lna_ac, ngspice alone, CPU, side by side | 156 s | 139 s |
+| cancel_915 transient, ngspice alone, CPU, side by side | 229 s | 190 s |
+| lna_ac least gain, disabled canceller | 17.997 dB | 17.998 dB |
+| lna_ac least gain, full code | 14.587 dB | 14.588 dB |
+| lna_ac largest S11 | -8.630 dB | -8.623 dB |
+
+The printed figures agree within 0.007 dB, and the two transients' out_p and out_n within 0.01 mV.
+Side by side, lna_ac (four operating points, each followed by a 21-point AC sweep) saves 11% of
+its CPU time and the transient 17%. The runs one after the other vary more with the machine's load
+than with the layout.

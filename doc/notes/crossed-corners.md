@@ -8,59 +8,70 @@ ss, 85 C, 1.08 V, 3.0 V, fast R and C; ff_slowpass: ff, -40 C, 1.32 V, 3.6 V, sl
 vcm set by an rppd under the pair replica, ff_slowpass gave 10.0 dB of gain at full code (18.7 dB
 disabled) and the VM's pair margin was -11 mV; ff_hot_low left the pair 40 mV.
 
-After the fix below and the raise of the VM's unit tail from 80 to 92 uA, the same bench was run
-again on the present design (table). Every operating point converged and every block still works
-at every crossing, but two crossings keep less than 50 mV. ff_slowpass leaves the pair short at
-full code and at code 0, and ff_hot_low leaves the tail short at full code and the pair short at
-code 0. ss_cold_high and ss_fastpass keep 50 mV on both devices at both codes. At code 0 the pair
-is also short at tt and ff_cold. With the 80 uA tail the bench had given the pair 48 mV at
-ff_slowpass and 82 mV at tt, both at full code.
+After that fix and the raise of the VM's unit tail from 80 to 92 uA, the bench was run again at the
+four locked corners and the four crossings, on the design with the 32u vcm diode, and once more after
+the changes to `vmbias` below (tables). Every operating point converged. Before the change,
+ff_slowpass left the pair short at code 0 and ff_hot_low the tail short at full code, while every
+other corner kept 50 mV on both devices at both codes.
 
 **Cause.** `out`'s common mode follows the LNA NMOS's Vgs at a current that the G_m loop lowers when
 the resistors are slow, 0.54 V at ff_slowpass, while the rppd under the vcm replica drops more with
 slow resistors. The two moved apart and the pair devices left saturation; their conductance then
 loaded `out`.
 
-What remains has four parts. At ff_slowpass the split is wrong, not the headroom. vcm now follows
-the MOS corner alone (0.946 V at both ff_cold and ff_slowpass), while `out` still falls 23 mV from
-ff_cold to ff_slowpass with the slow resistors, and the tail keeps most of the stack's room. At
-ff_hot_low the room itself is short. `out` sits at 0.534 V and the two Vdsat (0.20 V for the pair,
-0.23 V for the tail at 85 C) leave 102 mV for both margins at full code, so no vcm gives each
-device 50 mV. At code 0 every pair device carries the holding current, about half the full one
-(48 uA against 93 uA at tt). Its Vgs falls by 41 to 47 mV but its Vdsat only by 21 to 26 mV, and
-vcm is set for the full current, so the pair hands 17 to 25 mV of margin to the tail at every
-corner. Last, the vcm replica runs at the unit's full current, so the 15% tail raise lifted vcm
-and took 12 to 15 mV from the pair, except at the three ss corners at 1.08 V (3 mV or less), where
-vcm already sits within 0.13 V of vdd.
+What remains has three parts. At ff_slowpass the split was wrong, not the headroom. vcm follows
+the MOS corner alone (0.922 V at both ff_cold and ff_slowpass before the change), while `out` falls
+23 mV from ff_cold to ff_slowpass with the slow resistors. At ff_hot_low the room itself is short.
+`out` sits at 0.534 V, and the two margins at full code add up to about 100 mV whatever vcm is. At
+code 0 every pair device carries the holding current, about half the full one. Its Vgs falls more
+than its Vdsat, and vcm is set for the full current, so the pair hands 17 to 27 mV of margin to the
+tail at every corner. ff_hot_low would need 50 mV on the tail at full code and on the pair at code 0
+together, and no single vcm gives both. Its best split is 37 mV on each, with vcm about 42 mV higher
+there, which would take the pair at code 0 under 50 mV at tt, ff_cold and ff_slowpass.
 
-**Fix.** The vcm replica stands on a diode (20u/0.5u) instead of the rppd, so vcm follows the MOS
-corner as `out` does. The remaining shortfalls are open; no circuit was changed for this note.
-Lowering vcm by about 35 mV (a wider diode under the replica, or the replica at a lower current
-density) would move that much margin from the tail to the pair. By the table, to first order and not
-simulated, every corner would then keep 50 mV on both devices at both codes except ff_hot_low, whose
-full-code tail would drop to about 11 mV. The window is narrow, since 35 mV leaves ff_slowpass's
-pair at code 0 with 50 mV and ss_hot's tail at full code with 54 mV. ff_hot_low needs more room
-instead of a new split, either a lower tail Vdsat (a wider tail, which adds capacitance on the
-source nodes and tail noise) or a higher `out` common mode at hot, low-supply corners.
+**Fix.** The vcm replica stands on a diode instead of the rppd, so vcm follows the MOS corner as
+`out` does. The diode went from 20u to 32u and now to 48u (0.5u long), each step moving 15 to 20 mV
+of the stack from the tail to the pair. At 48u every corner but ff_hot_low keeps 50 mV on both
+devices at both codes. The window is a few mV wide on each side, bounded by the pair at code 0 at
+ff_slowpass and by the tails at full code at ss_hot and ss_fastpass. ff_hot_low now leaves its tail
+at the edge of saturation at full code; it needs more room rather than a new split, either a lower tail Vdsat (a wider
+tail, which adds capacitance on the source nodes and tail noise) or a higher `out` common mode at hot,
+low-supply corners. Neither is in `vmbias`.
 
-Same bench on the present design: schematic netlists made by `make netlists` in a copy of the main
-tree at commit `f0b2d22` with no uncommitted changes, VM unit tail 92 uA. The code-0 columns come
-from an operating point and an .ac run at code 0 added to a copy of the deck. At tt and ff_cold
-they agree with `startup.vm_pair_margin_code0_mv` within 0.1 mV.
+Same bench, schematic netlists made by `make netlists` in a copy of the main tree at commit `1de2c1f`
+with no other changes, and `core_corner.sp` given an operating point at code 0 in that copy. Before
+is that copy as committed (vcm diode 32u, the PMOS mirror with series switches); now is the same copy
+with the present `vmbias`. The VM's tail per axis is at code 0, as `vm_range` reads it.
 
-| corner | gain disabled / full code / code 0 (dB) | pair / tail margin, full code (mV) | pair / tail margin, code 0 (mV) | Norton current (mA) | VM tail per axis, full code (mA) |
-|---|---|---|---|---|---|
-| tt | 18.45 / 14.24 / 13.16 | 69 / 143 | 47 / 223 | 1.675 | 11.78 |
-| ss_cold | 18.75 / 15.78 / 14.67 | 165 / 169 | 147 / 240 | 1.568 | 10.93 |
-| ss_hot | 18.48 / 14.83 / 13.46 | 121 / 89 | 96 / 174 | 1.545 | 10.96 |
-| ff_cold | 18.19 / 13.95 / 13.13 | 56 / 168 | 38 / 243 | 1.768 | 12.59 |
-| ss_cold_high | 18.98 / 15.00 / 14.02 | 73 / 249 | 56 / 323 | 1.559 | 11.77 |
-| ff_hot_low | 17.78 / 13.33 / 12.37 | 56 / 46 | 31 / 133 | 1.748 | 11.81 |
-| ss_fastpass | 17.73 / 14.48 / 13.19 | 142 / 91 | 117 / 176 | 1.726 | 10.97 |
-| ff_slowpass | 18.71 / 13.07 / 12.67 | 33 / 166 | 15 / 241 | 1.500 | 12.58 |
+| corner | pair / tail margin, full code, before (mV) | now (mV) | pair / tail margin, code 0, before (mV) | now (mV) | tail per axis, before (mA) | now (mA) |
+|---|---|---|---|---|---|---|
+| tt | 91 / 122 | 110 / 102 | 69 / 202 | 87 / 184 | 12.02 | 12.04 |
+| ss_cold | 170 / 163 | 177 / 152 | 153 / 235 | 159 / 227 | 11.21 | 11.48 |
+| ss_hot | 135 / 74 | 151 / 55 | 111 / 160 | 125 / 145 | 11.35 | 11.55 |
+| ff_cold | 77 / 148 | 94 / 130 | 58 / 223 | 76 / 207 | 12.83 | 12.76 |
+| ss_cold_high | 90 / 232 | 105 / 217 | 73 / 307 | 88 / 293 | 11.98 | 12.02 |
+| ff_hot_low | 83 / 19 | 106 / -5 | 57 / 108 | 79 / 86 | 12.08 | 12.09 |
+| ss_fastpass | 157 / 76 | 172 / 56 | 132 / 161 | 146 / 146 | 11.36 | 11.56 |
+| ff_slowpass | 54 / 146 | 72 / 129 | 36 / 221 | 53 / 205 | 12.81 | 12.75 |
 
-The loops at tt and the four crossings, from the same tree. The LNA's feedback loop comes from
-`benches/blocks/lna_corners.py` and the common-mode loop from `benches/blocks/cmfeed_corners.py`,
+The rest of the present design's figures from the same runs.
+
+| corner | gain disabled / full code (dB) | Norton current (mA) | tail per axis, full code (mA) |
+|---|---|---|---|
+| tt | 16.49 / 14.11 | 1.675 | 11.90 |
+| ss_cold | 16.41 / 14.80 | 1.568 | 11.40 |
+| ss_hot | 16.24 / 14.13 | 1.545 | 11.44 |
+| ff_cold | 16.54 / 14.09 | 1.768 | 12.59 |
+| ss_cold_high | 16.44 / 14.50 | 1.559 | 11.89 |
+| ff_hot_low | 16.28 / 13.51 | 1.748 | 11.96 |
+| ss_fastpass | 16.26 / 14.00 | 1.726 | 11.45 |
+| ff_slowpass | 16.14 / 13.63 | 1.500 | 12.58 |
+
+At the four locked corners `vm_margins` (`signoff sim`, extracted vm, the same copy with the present
+`vmbias`) gave the same margins within 0.1 mV, and `vm_range` the same tail within 0.1%.
+
+The loops at tt and the four crossings were not rerun. These figures are from the tree at commit
+`f0b2d22`, with the 20u vcm diode. The LNA's feedback loop comes from `benches/blocks/lna_corners.py` and the common-mode loop from `benches/blocks/cmfeed_corners.py`,
 whose VM is a stand-in (a 13 mA sink per side with 1.45 pF, and 400 ohm when enabled). The
 `lna_stb` columns were run through `signoff sim` in a further copy whose configuration had the four
 crossings added as corners.

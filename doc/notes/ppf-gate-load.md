@@ -33,3 +33,7 @@ ss_cold) with the sink at 17 units. At 402 ohm a sink of 22 units kept 0.37 (tt)
 with `power` at tt at 48.6 mW; the sink went to 24 units, and the clean-clone run at `b69e1df` gives
 0.38 / 0.33 / 0.29 / 0.43 at tt / ss_cold / ss_hot / ff_cold and 49.8 mW at tt. ss_hot stays under
 the plan's 0.30 (pending row `hvbuf-trough`).
+
+Later, `ratings` at ss_hot (`signoff sim`, extracted vm, copy of the work tree over `1de2c1f` with the
+new dummy ring) gave 0.306 with the sink at 26 units and 0.319 at 28, and `power` at tt 52.1 mW at
+28. The sink is at 28 units, and the row `hvbuf-trough` left `signoff/pending`.

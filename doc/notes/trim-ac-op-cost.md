@@ -30,3 +30,15 @@ gains, and the search jumps to their zero (at most 8 codes), which saved the wal
 jobs on the machine) took 6.9 minutes in 11 .ac batches with the same code, cancellation and
 transient figures as the clean-clone run (36.89 dB, code 59/-12); `cancel_960` at ss_hot took 10.5
 minutes in 16 batches against 22, again with the same figures (40.35 dB, code -25/49).
+
+**Later: code pins without reset.** With the extracted array, `reset` re-reads a deck of about 1 MB
+(10.8 s of the 14.7 s that one parse and one operating point took, tt, nothing else running). The
+trim search now sets the step and code pins with `alter` of their DC sources and keeps `alterparam`
+and `reset` out of its batches (`solsic_bench.pin_lines`); `vm_range` does the same. Every block
+sets the AC sources it needs, since an altered value stays for the later analyses. One batch of
+nine codes from a `cancel_915` run at tt gave the same output phasors to the last printed digit
+both ways, in 398 s against 565 s run side by side under a load near 11. `cancel_915` at tt
+(`signoff sim ... --samples 0`, extracted vm, copy of the work tree over `1de2c1f` with the buffer's
+sink at 26 units) took 14.5 minutes under a load of 6 to 9, picked the same step and code (1, 61,
+-13) as the clean-clone run at `b69e1df` and gave 37.87 dB, and `vm_range` at tt gave the same
+figures as that run.

@@ -1,7 +1,7 @@
 # vm layout: common-centroid array
 
 The drawn vm (layout/vm.tcl) places the 126 vm_unit cells in a 14 x 9 array inside one ring of
-50 dummy units, with the twelve vm_slice_ctl cells in two rows above the array. Every binary slice
+50 dummy places, with the twelve vm_slice_ctl cells in two rows above the array. Every binary slice
 is point-symmetric about the array's centre. The slice-0 units of I and Q take the two centre
 places, and the pairs of places nearest the centre go to the smaller slices, alternating between
 I and Q. In each unit the straight and crossed devices on one output form one four-finger strip
@@ -15,24 +15,26 @@ so that the gate pins of I reach down to their pair and those of Q up. Metal5 sp
 column of dummies feed I, and spines in the right column feed Q. Each gate track ends at the last
 unit of its axis in its row. out_p, out_n and vss leave every unit on Metal5 columns to TopMetal1
 bars, out_p above the array and out_n below it, with the out columns 4.2 um from the vss column
-and none in the dummy columns. Dummy units hold the same transistors with every terminal on vss
-and no resistors.
+and none in the dummy columns. Only the dummy places beside the unit rows hold transistors, two
+tail fingers each (section Dummies).
 
-Figures from `signoff run signoff/vm.toml` on the working tree over f0b2d22 (SIGNOFF PASS,
+Figures from `signoff run signoff/vm.toml` on the working tree over 1de2c1f (SIGNOFF PASS,
 extracted view with parasitics "c"). The per-net capacitances are the sums of the capacitors on
 each net in the netlist of `signoff extract signoff/vm.toml vm` from the same layout, whose total
 equals vm.wiring_fF.
 
 | Floorplan | Value |
 |---|---|
-| places | 16 x 11 (126 units, 50 dummies) |
+| places | 16 x 11 (126 units, 50 dummy places) |
 | unit pitch | 14.8 um x 23.0 um |
 | area (vm.area_um2) | 86,817 um2 |
-| wiring capacitance (vm.wiring_fF) | 19,944 fF |
-| gi_p, gi_n, gq_p, gq_n | 393, 399, 399, 414 fF |
+| extracted MOS devices | 2,364 (36 dummies) |
+| extracted capacitors | 18,241 |
+| wiring capacitance (vm.wiring_fF) | 19,941 fF |
+| gi_p, gi_n, gq_p, gq_n | 393, 398, 399, 414 fF |
 | between the two sides of a gate pair | 157 fF (I), 155 fF (Q) |
 | largest between an I and a Q gate | 2 fF (gi_n, gq_p) |
-| out_p, out_n | 849, 847 fF |
+| out_p, out_n | 848, 847 fF |
 | vm_fullscale at tt, ss_cold, ff_cold | 1.757, 1.776, 1.934 mA |
 
 At the 12 mA per side of full code on both axes an out column carries 0.86 mA into its bar, the
@@ -43,6 +45,30 @@ so that it carries about 0.72 mA per um of width wherever it is wider than 0.5 u
 symmetric. Each vss column is 1.6 um, one per unit column, and the bars are 4 um of TopMetal1.
 Each unit joins each of its columns through two Via3 and two Via4. These widths and via counts
 were not checked against the kit's current-density rules, which we did not read.
+
+## Dummies
+
+A dummy place gives the outer units the surroundings of the inner ones, so it holds what a unit
+sees across its edge and no more. Beside each unit row, the left and right dummies keep the two
+fingers of their tail strip next to the array, with the length, width and pitch of the unit's tail
+fingers. An outer tail strip thus sees 0.98 um of field and then poly and diffusion at its own
+pitch, as across any inner edge. The top and bottom rows and the corners hold no device, since
+their nearest device would lie 19 um from a unit's diffusion, beyond the reach of STI stress and
+lithography. Every dummy place keeps its substrate tap, its vss diffusion track over the unit's
+length, its Metal3 vss line, its window vias and its Metal5 vss column. The array has no N-well,
+so there is no well edge for the dummies to keep.
+
+Before this, each of the 50 dummies held the 16 transistors of a unit with every terminal on vss,
+800 of 3,128 extracted MOS devices, with the same capacitor count. Against that layout the gate
+nets lost at most 0.2 fF of wiring and the out nets 0.9 fF, and vm_fullscale did not change in
+its fifth digit at any of the three corners.
+
+The kit's density rules, run alone on both GDS files with the kit's DRC runner and its density
+option (sign-off does not run them on this block), fail the same global minimums before and after,
+because the block carries no fill. Activ fell from 11.3% to 8.9% of the block, GatPoly from 4.7%
+to 3.6% and Metal1 from 12.1% to 9.9%, against minimums of 35%, 15% and 35%. Metal2 to TopMetal1
+did not change, and no maximum is exceeded. The chip's fill has to supply these densities with or
+without full dummies, so no dummy place was filled.
 
 ## Resistors missing from LVS
 
@@ -136,5 +162,5 @@ Metal1 would need another strip layout to go below about 330 fF. Every row of so
 extracted vm in the clean-clone run at `b69e1df`, after the polyphase, the buffer's sink and the
 inductor were retuned for it (notes `ppf-gate-load`, `vm-out-load`). A gate track fed from one end lags at its far
 unit by an estimated 10 ps (about 90 ohm of Metal4 and 250 fF), which no bench has simulated,
-since wire resistance is not extracted (parasitics "c"). The antenna and density rules were not
-run.
+since wire resistance is not extracted (parasitics "c"). The antenna rules were not run, and the
+density rules only alone (section Dummies).
