@@ -43,3 +43,9 @@ The printed figures agree within 0.007 dB, and the two transients' out_p and out
 Side by side, lna_ac (four operating points, each followed by a 21-point AC sweep) saves 11% of
 its CPU time and the transient 17%. The runs one after the other vary more with the machine's load
 than with the layout.
+
+**Clean-clone run at `8af8468`.** With the code pins changed without `reset`, the new dummy ring and
+the rows `path_gain` and `vm_margins` added, `make check` took 5327 s (89 minutes), with one long
+simulation and a helper's runs beside it. Each cancel run took 15 to 26 minutes (the longest two ran
+their transient twice as long since the residue still moved), so the trim's saving is lost in the
+load of eight simulations at once, and the bench limit of 30 minutes is near.

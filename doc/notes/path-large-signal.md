@@ -68,3 +68,7 @@ half of the 3.25% that the error budget carries as the large-signal error of the
 cancellation, and the VM pairs and the follower hold most of it. The cancel benches read their
 transients at 40 steps per period through the same windows, so their transient residues and
 `leak_ls_change_pct` carry errors of both kinds, of a size not measured here.
+
+**Later.** In the clean-clone run at `8af8468` (buffer sink at 28 units, the new `vmbias`, extracted
+vm), the row `path_large_signal` runs the full-code case alone and reads a vector error of 1.53 /
+1.44 / 1.66 / 1.70% at tt / ss_cold / ss_hot / ff_cold (magnitude -1.52 / -1.33 / -1.56 / -1.70%).

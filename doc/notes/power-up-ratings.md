@@ -50,3 +50,12 @@ lifts it by about 0.16 V, against 0.05 V in 1.5 us (estimated from the time cons
 simulated); on top of that the 20 MHz tap reaches the I gates at about three times the 915 MHz
 swing. The row stands in `signoff/pending` until the bench carries the carrier at a frequency where
 the polyphase behaves as in the band, or a slower ramp fits the time.
+
+**Later: the carrier in band.** A copy of the bench with the tap at 915 MHz (24 samples a period),
+the vdd-first order alone, vdd ramped in 0.1 us, then vddh in 0.5 us after 0.1 us, and 0.1 us held at
+the end, ran once outside CI at ss_cold (`signoff sim ... powerup --corner ss_cold` on a copy of the
+work tree over `1de2c1f` with the new dummy ring and the buffer's sink at 26 units, extracted vm,
+about 100 minutes of one core beside CI). The lv peak was 1.307 V, on a VM pair's gate against its
+bulk 37 ns after the end of the vddh ramp, and the hv peak 3.0 V (vddh across the follower). With the
+carrier in band the lv figure meets 1.5 V by 0.19 V. The CI bench keeps the 20 MHz tap and its row
+stays in `signoff/pending`, since the in-band run takes about 16 times its time.
