@@ -58,4 +58,5 @@ work tree over `1de2c1f` with the new dummy ring and the buffer's sink at 26 uni
 about 100 minutes of one core beside CI). The lv peak was 1.307 V, on a VM pair's gate against its
 bulk 37 ns after the end of the vddh ramp, and the hv peak 3.0 V (vddh across the follower). With the
 carrier in band the lv figure meets 1.5 V by 0.19 V. The CI bench keeps the 20 MHz tap and its row
-stays in `signoff/pending`, since the in-band run takes about 16 times its time.
+stays in `signoff/pending`, since the in-band run took about 100 minutes against about 6 for one
+order of the CI bench.
