@@ -1,6 +1,9 @@
 noise: NF penalty from enabling the canceller at full code with the transmitter off (.noise)
 .include design/solsic_core.spice
 .include benches/harness.inc
+
+* KLU stops .noise with an error; the default sparse solver here overrides the configuration's klu
+.options sparse
 .control
 set noaskquit
 alterparam sic=0

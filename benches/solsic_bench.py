@@ -76,8 +76,8 @@ class Env:
             (".param " + p) if p else "",
             extra,
             self.nodeset,
-            # the same options as the configuration's [spice] (gear, reltol, rshunt: see there)
-            ".options method=gear reltol=1e-4 rshunt=1e12",
+            # the same options as the configuration's [spice] (gear, reltol, rshunt, klu: see there)
+            ".options method=gear reltol=1e-4 rshunt=1e12 klu",
             ".control",
             control,
             ".endc",

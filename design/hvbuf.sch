@@ -30,15 +30,16 @@ C {lab_pin.sym} -280 0 0 1 {name=l15 lab=vss}
 T {Mk: 28 x 12u/0.5u ng=2: 28 x the vbh reference diode, whose mirror gives 80-90 uA over the corners (about 2.4 mA): the
 polyphase at 402 ohm draws half as much again as at 604 ohm; there 24 units kept the follower at 0.29 of its DC at its trough
 and 26 units 0.31 (ss_hot, drawn VM), and at 302 ohm 17 units left it at 0.11} -240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 100 0 0 {name=Ckp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 100 0 0 {name=Ckp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} -500 70 0 1 {name=l16 lab=x_n}
 C {lab_pin.sym} -500 130 0 1 {name=l17 lab=sk_p}
-T {Ck: cap_cmim 10u x 10u, ~150 fF from the opposite x: the sink's gate-drain capacitance sees b in antiphase,
-so the coupling must be large against it (8u left the follower at 28-32% of its DC, 10u at 52-62%)} -460 90 0 0 0.2 0.2 {}
+T {Ck: cap_cmim 12u x 12u, ~216 fF from the opposite x: the sink's gate-drain capacitance sees b in antiphase,
+so the coupling must be large against it (8u left the follower at 28-32% of its DC, 12u at 46% at ss_hot); 12u takes
+the follower's large-signal gain change from 0.28-0.62% (10u) to 0.05-0.26%, while 14u and 17u over-drive the sink} -460 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 200 0 0 {name=Rkp w=1u l=1u model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} -300 170 0 1 {name=l18 lab=sk_p}
 C {lab_pin.sym} -300 230 0 1 {name=l19 lab=vbh}
-T {Rk: rppd 1u x 1u, ~330 ohm to vbh: the coupling leads x by 46-50 deg (0.12-0.17 of it), as the polyphase's
+T {Rk: rppd 1u x 1u, ~330 ohm to vbh: with Ck at 10u the coupling led x by 46-50 deg (0.12-0.17 of it), as the polyphase's
 current leads b; a 100 kohm bias (no lead) left the follower at 19% of its DC; bias time constant 0.14-0.17 ns} -240 190 0 0 0.2 0.2 {}
 C {capa.sym} -100 0 0 0 {name=Cwbp value=20f}
 C {lab_pin.sym} -100 -30 0 1 {name=l20 lab=b_p}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l27 lab=sk_n}
 C {lab_pin.sym} 520 30 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l29 lab=vss}
 T {as on the p side} 560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Ckn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Ckn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=l30 lab=x_p}
 C {lab_pin.sym} 300 130 0 1 {name=l31 lab=sk_n}
 T {as on the p side, from x_p} 340 90 0 0 0.2 0.2 {}

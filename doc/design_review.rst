@@ -272,14 +272,17 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - blocks
      - the trim search and ``vm_range`` set the code pins with ``alter`` and no ``reset``; the dummy
        ring keeps two fingers beside each unit row (2364 extracted MOS devices against 3128; notes
-       ``trim-ac-op-cost``, ``ci-time-extracted``)
+       ``trim-ac-op-cost``, ``ci-time-extracted``); every deck but ``noise`` solves with KLU
      - ``cancel_*`` and ``desense`` run times in the clean-clone run; ``PinLevels`` tests
    * - B14
      - every corner, full code at step 0: the canceller path's gain at the full tap is 1.4-1.9%
        below its .ac gain (VM pairs 0.8-1.2%, follower 0.3-0.65%), against the plan's 1%
      - margin
-     - open: a wider linear range per VM unit, weighed against the noise (note
-       ``path-large-signal``, ``doc/error-budget.md``)
+     - the sink's coupling at 12u took the follower's share to 0.05-0.26% and the worst corner to
+       1.47% (ff_cold, by ``signoff sim``); the rest is the VM's, open after three attempts until
+       ``out`` stands apart from the LNA and the unit's linear range grows (notes
+       ``path-large-signal``, ``hvbuf-sink-drive-compression``, ``vm-compression-vcm``,
+       ``vm-compression-out-level``)
      - ``path_gain.path_ls_error_pct`` (row ``path_large_signal``)
    * - B15
      - the cancel transients at 40 steps per carrier period: gear misreads capacitor currents at

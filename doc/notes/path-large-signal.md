@@ -72,3 +72,10 @@ transients at 40 steps per period through the same windows, so their transient r
 **Later.** In the clean-clone run at `8af8468` (buffer sink at 28 units, the new `vmbias`, extracted
 vm), the row `path_large_signal` runs the full-code case alone and reads a vector error of 1.53 /
 1.44 / 1.66 / 1.70% at tt / ss_cold / ss_hot / ff_cold (magnitude -1.52 / -1.33 / -1.56 / -1.70%).
+
+**Attempts.** Three were made on the design of commit `32a2c47`, each in a note of its own. The
+class-AB sink's drive at 12u took the worst corner from 1.70% to 1.47% and was kept (note
+`hvbuf-sink-drive-compression`). vcm 15 mV lower gave ff_cold 0.15% more and cost the tails at
+ss_hot their 50 mV (note `vm-compression-vcm`). `out` held higher in the bench showed how much of
+the VM's share the pair's room decides and how much is the degenerated pair's own (note
+`vm-compression-out-level`).
