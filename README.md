@@ -38,7 +38,7 @@ and reason, in [`signoff/pending`](signoff/pending).
 | `lna` | `design/lna.sch` | NMOS and PMOS common-source halves, Rf 0.75 kohm, 1.06 pF shunt at rx for the match |
 | `cmfeed` | `design/cmfeed.sch` | inductor3 (w 15 um, d 430 um, 7 turns; 21.1 nH differential by `design/inductor3.spice`), 3000 um PMOS feed into its tap, two-stage loop |
 | `cdiv` | `design/cdiv.sch` | Cs 0.9 pF, shunt C0 plus binary caps (unit 790 fF) through hv NMOS switches, level shifters on the vgr rail |
-| `hvbuf` | `design/hvbuf.sch` | hv NMOS follower (520 um), sink of 28 units with its gate AC-coupled from the opposite x |
+| `hvbuf` | `design/hvbuf.sch` | hv NMOS follower (520 um), sink of 28 units with its gate AC-coupled (12u cap) from the opposite x |
 | `ppf` | `design/ppf.sch` | RC-CR polyphase (402 ohm, 435 fF), 3 pF coupling caps, 20 kohm bias resistors to vcm |
 | `vm` | `design/vm.sch` (+ `vm_unit`, `vm_slice_ctl`), drawn by `layout/vm.tcl` | 2 axes x 63 unit cells, straight and crossed pairs with split tails and 3.9 kohm degeneration; drawn as a common-centroid array with a ring of dummies, simulated in every row from its extraction |
 | `bias` | `design/bias.sch` (+ `bias_hv`) | constant-gm loop on LNA replicas against an rppd (vbp), ivm and vbh from ibias, vbx and vgr from vddh |
@@ -47,7 +47,7 @@ and reason, in [`signoff/pending`](signoff/pending).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit `8af8468` (`signoff run signoff/solsic.toml`; the
+Figures from `.ci/run` on a clean clone at commit `599199e` (`signoff run signoff/solsic.toml`; the
 vector modulator from its extraction, capacitance only, every other block from its schematic;
 corners tt, ss_cold, ss_hot, ff_cold of the lock; five fixed-seed mismatch samples at tt for
 `cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses listed in `signoff/pending`; the
@@ -57,33 +57,33 @@ for a minimum and the greatest for a maximum. Rows marked "(project)" are the pr
 
 | row | figure | limit | tt | worst corner | state |
 |---|---|---|---|---|---|
-| cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 37.10 | 37.10 (tt) | met |
-| cancel_915 | `cancel_915.cancel_db` | >= 25 dB | 39.66 | 34.04 (ss_hot) | met |
-| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 38.12 | 37.45 (ss_hot) | met |
-| cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 39.66 | | met |
-| cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 35.41 (tt sample 3) | met |
+| cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 36.93 | 36.93 (tt) | met |
+| cancel_915 | `cancel_915.cancel_db` | >= 25 dB | 36.20 | 35.16 (ss_cold) | met |
+| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 39.09 | 36.65 (ff_cold) | met |
+| cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 36.20 | | met |
+| cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 35.07 (tt sample 5) | met |
 | model_sweep | `model_sweep.min_cancel_db` | >= 25 dB | | | not built (pending) |
 | lna_gain | `lna_ac.gain_min_db` | >= 12 dB | 14.79 | 14.69 (ff_cold) | met |
 | lna_stability | `lna_stb.phase_margin_deg` | >= 45 deg | 70.26 | 59.90 (ff_cold) | met |
-| startup | `startup.max_error_mv` | <= 20 mV | 10.73 | 12.36 (ss_hot) | met |
-| nf_penalty | `noise.nf_penalty_db` | <= 2 dB | 2.454 | 2.733 (ss_cold) | missed (pending) |
-| desense | `desense.desense_db` | <= 1 dB | 0.100 | 0.100 (tt) | met |
-| ratings_lv | `ratings.lv_peak_v` | <= 1.5 V | 1.205 | 1.327 (ff_cold) | met |
+| startup | `startup.max_error_mv` | <= 20 mV | 11.58 | 13.19 (ss_hot) | met |
+| nf_penalty | `noise.nf_penalty_db` | <= 2 dB | 2.453 | 2.732 (ss_cold) | missed (pending) |
+| desense | `desense.desense_db` | <= 1 dB | 0.087 | 0.087 (tt) | met |
+| ratings_lv | `ratings.lv_peak_v` | <= 1.5 V | 1.206 | 1.327 (ff_cold) | met |
 | ratings_hv | `ratings.hv_peak_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
-| power | `power.total_mw` | <= 60 mW | 52.45 | | met |
+| power | `power.total_mw` | <= 60 mW | 52.90 | | met |
 | model_gain, model_phase | `model_agree.*` | <= 0.25 dB, <= 1.5 deg | | | not built (pending) |
-| cancel_*_stretch | `cancel_*.cancel_db` | >= 32 dB (stretch) | 37.10-39.66 | | met |
-| nf_penalty_stretch | `noise.nf_penalty_db` | <= 1 dB (stretch) | 2.454 | 2.733 (ss_cold) | missed (gates nothing) |
-| area | `area.core_um2` | reported | 769,748 um2 | | reported |
+| cancel_*_stretch | `cancel_*.cancel_db` | >= 32 dB (stretch) | 36.20-39.09 | | met |
+| nf_penalty_stretch | `noise.nf_penalty_db` | <= 1 dB (stretch) | 2.453 | 2.732 (ss_cold) | missed (gates nothing) |
+| area | `area.core_um2` | reported | 770,041 um2 | | reported |
 | nf_lna (project) | `noise.nf_lna_db` | <= 4 dB | 2.929 | 2.993 (ss_hot) | met |
-| vm_coverage (project) | `vm_range.coverage_db` | >= 0 dB | 1.116 | 0.409 (ss_hot) | met |
-| vm_twofold (project) | `vm_range.twofold_ratio` | >= 1 | 1.299 | 1.124 (ss_cold) | met |
+| vm_coverage (project) | `vm_range.coverage_db` | >= 0 dB | 1.345 | 0.672 (ss_hot) | met |
+| vm_twofold (project) | `vm_range.twofold_ratio` | >= 1 | 1.268 | 1.091 (ss_cold) | met |
 | vm_margins (project) | `vm_margins.vm_margin_least_mv` | >= 50 mV | 86.7 | 54.5 (ss_hot) | met |
-| path_large_signal (project) | `path_gain.path_ls_error_pct` | <= 1 % | 1.53 | 1.70 (ff_cold) | missed (pending) |
-| cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 37.03 | 32.77 (ss_cold) | met |
-| cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 37.28 | 30.55 (ff_cold) | met |
-| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 38.12 | 33.84 (ss_hot) | met |
-| powerup_ratings_lv (project) | `powerup.powerup_lv_max_v` | <= 1.5 V | 1.474 | 1.569 (ss_cold) | missed (pending) |
+| path_large_signal (project) | `path_gain.path_ls_error_pct` | <= 1 % | 1.23 | 1.47 (ff_cold) | missed (pending) |
+| cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 36.93 | 31.90 (ff_cold) | met |
+| cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 33.62 | 30.66 (ss_hot) | met |
+| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 33.80 | 33.80 (tt) | met |
+| powerup_ratings_lv (project) | `powerup.powerup_lv_max_v` | <= 1.5 V | 1.462 | 1.556 (ss_cold) | missed (pending) |
 | powerup_ratings_hv (project) | `powerup.powerup_hv_max_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
 | vm_fullscale (`vm.toml`) | `vm_fullscale.fullscale_ma` | 1.5-2.2 mA | 1.757 | 1.934 (ff_cold) | met |
 
@@ -92,16 +92,16 @@ Figures of the same run that no row bounds, per corner tt / ss_cold / ss_hot / f
 | figure | value |
 |---|---|
 | Norton current per side at -20 dBm (`lna_ac.i_norton_ma`) | 1.675 / 1.568 / 1.545 / 1.768 mA |
-| gain with the canceller disabled (`lna_ac.gain_dis_min_db`) | 18.00 / 18.25 / 17.98 / 17.78 dB |
+| gain with the canceller disabled (`lna_ac.gain_dis_min_db`) | 18.00 / 18.25 / 17.99 / 17.78 dB |
 | gain step, disabled to full code (`lna_ac.gain_step_db`) | 4.71 / 3.79 / 4.61 / 4.43 dB |
 | S11, worst in band (`lna_ac.s11_max_db`) | -8.6 / -7.4 / -7.7 / -9.5 dB |
 | noise shares of the VM / polyphase / buffer (`noise.share_*`) | 0.60 / 0.71 / 0.60 / 0.62; 0.13 / 0.13 / 0.11 / 0.16; 0.03 at every corner |
-| follower's least current over its DC, step 0 (`ratings.hvbuf_imin_ratio`) | 0.40 / 0.34 / 0.32 / 0.44 |
+| follower's least current over its DC, step 0 (`ratings.hvbuf_imin_ratio`) | 0.57 / 0.49 / 0.46 / 0.64 |
 | VM tail per axis (`vm_range.tail_per_axis_ma`) | 12.04 / 11.48 / 11.55 / 12.76 mA |
 | VM gate load from code 0 to full (`vm_range.gate_load_pct`, `_deg`) | 3.1 / 3.3 / 3.3 / 2.9 %, 0.05 / 0.13 / 0.10 / 0.02 deg |
 | VM pair / tail margin at code 0 and full code (`vm_margins`) | pair 86.7 / 159.0 / 124.6 / 75.7 mV and 109.6 / 176.7 / 150.5 / 94.4 mV, tail 184.2 / 227.1 / 144.5 / 206.5 mV and 102.1 / 152.4 / 54.5 / 130.2 mV |
-| path gain at the full tap against .ac, full code, step 0 (`path_gain.path_ls_change_pct`, `_phase_deg`) | -1.52 / -1.33 / -1.56 / -1.70 %, -0.14 / -0.31 / -0.33 / 0.05 deg |
-| leak at code 0, transient against .ac at 915 MHz (`cancel_915.leak_ls_change_pct`) | -4.1 / -2.8 / -3.6 / -6.1 % |
+| path gain at the full tap against .ac, full code, step 0 (`path_gain.path_ls_change_pct`, `_phase_deg`) | -1.23 / -1.18 / -1.17 / -1.45 %, -0.04 / -0.15 / -0.20 / 0.13 deg |
+| leak at code 0, transient against .ac at 915 MHz (`cancel_915.leak_ls_change_pct`) | -4.2 / -2.7 / -2.9 / -7.1 % |
 | idle currents from vdd / vddh (`startup.idd_idle_ma`, `iddh_idle_ma`) | 28.6 / 26.6 / 27.6 / 29.9 mA, 5.6 / 4.8 / 4.8 / 6.3 mA |
 
 The cancel rows take the best of the transient at the selected code and .ac at +-1 LSB on each axis;
@@ -126,12 +126,24 @@ make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl
 make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 89 minutes on 8 cores (`.ci/run` on a clean clone at commit `8af8468`, 5327 s,
-the planted circuit fault's rerun 7 minutes of it, with one further simulation and a helper's runs
-on the machine beside it), far above the 30 minutes CI aims at. The trim searches now change the
-code pins without re-reading the deck and the drawn array has 2364 devices (36 of them dummies),
-but each cancel run still took 16 to 20 minutes under the full load, and the rows `path_gain` and
-`vm_margins` were added.
+`make check` took 54 minutes on 8 cores and 360 CPU-minutes (`.ci/run` on a clean clone at commit
+`599199e`, 3218 s, user time from `time`; for about 20 of those minutes one to three simulations of
+other work ran beside it). Every deck but `noise` now solves with KLU, which took the CPU time from
+about 780 minutes. CI must stay within 200 CPU-minutes, with no bench run over 8 minutes, so that it
+lands in 120 minutes on a 2-core machine. The table gives each bench's minutes from its run folders
+(first deck written to last log closed, one ngspice thread a run, so about its CPU time).
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| cancel_915 | 9 (4 corners, 5 samples) | 109.7 | 19.6 (tt sample 4) |
+| desense | 4 | 47.5 | 13.0 (ff_cold) |
+| cancel_960 | 4 | 42.3 | 16.1 (ss_hot) |
+| cancel_860 | 4 | 38.1 | 10.4 (ff_cold) |
+| powerup | 4 | 35.5 | 9.1 (ss_hot) |
+| path_gain | 4 | 20.5 | 5.2 (tt) |
+| ratings | 4 | 18.7 | 4.9 (ss_hot) |
+| lna_stb | 4, and 4 more for the planted fault | 17.3 and 17 | 4.6 (ss_cold) |
+| lna_ac, startup, vm_range, vm_margins, noise, power | 4 each (power 1) | 6.4, 5.8, 5.9, 5.2, 5.1, 2.2 | 1.7 (lna_ac, ss_cold) |
 
 ## Layout of the repository
 

@@ -13,20 +13,21 @@ magnitude). The items add linearly to a worst case and in quadrature to a typica
 | I/Q amplitude from RC spread | in the line above | the full scale per axis spreads 0.94-1.31 between the axes over corners and band (`vm_range`); the code pick sees it |
 | DAC mismatch after the +-1 LSB search, 3 sigma | 0.44% | largest carry, sigma 0.069 LSB on the worse axis (`benches/blocks/vm_mismatch.py`, ten seeds, tt, schematic netlists of commit `59d6c93`) |
 | drift over +-10 K after a trim | 1.17% | trim at 27 C gives 46.4 dB in .ac; the same code gives 44.9 dB at 17 C and 38.6 dB at 37 C, whose whole residue is taken (`benches/blocks/drift.py`, tt, 915 MHz, schematic netlists of commit `59d6c93`) |
-| large-signal change of the path at the selected code | 1.58% | the canceller path alone, tap pins to the current into a held `out`, transient at the full tap against .ac, worst of the four corners: ss_hot at step 0, code (52, -8) (`path_gain --code`, extracted vm, copy of commit `1de2c1f`; note `path-large-signal`) |
+| large-signal change of the path at the selected code | 1.47% | the canceller path alone, tap pins to the current into a held `out`, transient at the full tap against .ac, at full code and step 0, which bounds the selected codes (it read above them at every corner in note `path-large-signal`); worst of the four corners, ff_cold (`path_gain`, `.ci/run` at commit `599199e`, extracted vm) |
 | model | 0.6% | the plan's allowance; the model is not built |
 
 | sum | share | cancellation |
 |---|---|---|
-| linear | 5.5% | 25.1 dB |
-| root sum of squares | 2.7% | 31.3 dB |
+| linear | 5.4% | 25.3 dB |
+| root sum of squares | 2.7% | 31.5 dB |
 
 ## What it says
 
 The linear sum misses 27 dB and only just clears 25 dB. The large-signal change of the canceller
-path is three times its 0.5% allowance. At full code and step 0 it reaches 1.4% to 1.9% at every
-corner, and the VM's pairs take about two thirds of it and the follower most of the rest (row
-`path_large_signal`). Drift at +10 K is the second item over its allowance (1.17% against 0.7%).
+path is three times its 0.5% allowance. At full code and step 0 it reaches 1.2% to 1.5% over the
+corners, and the VM's pairs take 0.7% to 1.1% of it now that the buffer's sink drive was raised
+(row `path_large_signal`, note `hvbuf-sink-drive-compression`). Drift at +10 K is the second item
+over its allowance (1.17% against 0.7%).
 
 The earlier reading of this line, 3.25%, took the gap between the transient and the .ac
 cancellation at the same code. That gap also holds the transient's own numerical error. At the 40
