@@ -2,6 +2,7 @@
 #   make          netlists, then the whole circuit at tt, 915 MHz: trim, transient, cancellation
 #   make test     tests of the measurement code
 #   make layout   the drawn vm (Magic, then the resistors' EXTBlock)
+#   make model    the canceller model compiled in Icarus
 #   make check    what CI runs: netlists and layout from source, tests, then signoff run on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -15,7 +16,7 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check main clean blocks test
+.PHONY: all netlists check main clean blocks test model
 all: netlists main
 
 netlists: $(NETLISTS)
@@ -33,6 +34,13 @@ main: netlists
 
 test:
 	python3 -m unittest discover -s tests -v
+
+# run it as vvp -n build/model/solsic_model.vvp +params=FILE +cases=FILE (model/solsic_model_run.sv)
+model: build/model/solsic_model.vvp
+
+build/model/solsic_model.vvp: model/solsic_model.sv model/solsic_model_run.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 # the configurations run side by side (the drawn array's checks are short and fill the cores that the
 # long cancel benches leave); each log is printed whole once both have ended

@@ -1,0 +1,161 @@
+"""Tests of the canceller model, its characterisation fit and the model agreement measurement."""
+import cmath
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import characterise  # noqa: E402
+import model_agree  # noqa: E402
+from icarus import compile_model, gains, ModelError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+KNOWN = os.path.join(CASES, "model_known.params")
+
+
+def rot(mag, deg):
+    return mag * cmath.exp(1j * math.radians(deg))
+
+
+def read(path):
+    with open(path) as fh:
+        return fh.read()
+
+
+def write(path, text):
+    with open(path, "w") as fh:
+        fh.write(text)
+
+
+class Model(unittest.TestCase):
+    """The model in Icarus on a table whose answers are worked by hand."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.dir = tempfile.mkdtemp()
+        cls.vvp = compile_model(cls.dir)
+
+    def test_known_gains(self):
+        # 900 MHz: unit 1 mS on I+, -1 mS on I-, j1 mS on Q+, -j1 mS on Q-, feed 0.01 mS, no bend or
+        # cross, bit 0 of the divider doubles 1/R; 920 MHz: every unit twice as large
+        g = gains(self.vvp, KNOWN, [("a", 900e6, 0, 10, 0), ("b", 910e6, 0, 10, -20),
+                                    ("c", 920e6, 1, -63, 5), ("d", 900e6, 3, 0, 0)], self.dir)
+        self.assertAlmostEqual(g["a"], complex(10e-3 + 1e-5, 0), delta=1e-12)
+        self.assertAlmostEqual(g["b"], complex(15e-3 + 1e-5, -30e-3), delta=1e-12)
+        self.assertAlmostEqual(g["c"], complex((-126e-3 + 1e-5) / 2, 10e-3 / 2), delta=1e-12)
+        # bits 0 and 1: 1/R = 1 + 1 + 3, the feed alone
+        self.assertAlmostEqual(g["d"], complex(1e-5 / 5, 0), delta=1e-14)
+
+    def test_bend_and_cross(self):
+        # bend 0.063 on I+ at 900 MHz: half a percent more per LSB at 5 LSB, none on I-; cross 0.126
+        # with like signs, -0.063 with unlike ones
+        path = os.path.join(self.dir, "bend.params")
+        text = read(KNOWN)
+        for key in ("bend_i_pos", "cross_like", "cross_unlike"):
+            self.assertIn(key + " 9.000000e+08 0 0", text)
+        text = text.replace("bend_i_pos 9.000000e+08 0 0", "bend_i_pos 9.000000e+08 0.063 0")
+        text = text.replace("cross_like 9.000000e+08 0 0", "cross_like 9.000000e+08 0.126 0")
+        text = text.replace("cross_unlike 9.000000e+08 0 0", "cross_unlike 9.000000e+08 -0.063 0")
+        write(path, text)
+        g = gains(self.vvp, path, [("a", 900e6, 0, 5, 0), ("b", 900e6, 0, 5, 63), ("c", 900e6, 0, -5, 0),
+                                   ("d", 900e6, 0, 5, -63)], self.dir)
+        self.assertAlmostEqual(g["a"], complex(5e-3 * 1.005 + 1e-5, 0), delta=1e-12)
+        self.assertAlmostEqual(g["b"], complex(5e-3 * 1.005 * 1.126 + 1e-5, 63e-3 * 1.01), delta=1e-12)
+        self.assertAlmostEqual(g["c"], complex(-5e-3 + 1e-5, 0), delta=1e-12)
+        self.assertAlmostEqual(g["d"], complex(5e-3 * 1.005 * 0.937 + 1e-5, -63e-3 * 0.995), delta=1e-12)
+
+    def test_outside_band_fails(self):
+        with self.assertRaises(ModelError):
+            gains(self.vvp, KNOWN, [("a", 950e6, 0, 1, 1)], self.dir)
+
+    def test_garbled_line_fails(self):
+        path = os.path.join(self.dir, "garbled.params")
+        text = read(KNOWN)
+        self.assertIn("cross_like 9.200000e+08 0 0", text)
+        write(path, text.replace("cross_like 9.200000e+08 0 0", "cross_like 9.2e8 0"))
+        with self.assertRaises(ModelError):
+            gains(self.vvp, path, [("a", 900e6, 0, 1, 1)], self.dir)
+
+    def test_missing_parameter_fails(self):
+        path = os.path.join(self.dir, "missing.params")
+        lines = read(KNOWN).splitlines()
+        self.assertEqual(sum(l.startswith("step3 9.2") for l in lines), 1)
+        write(path, "\n".join(l for l in lines if not l.startswith("step3 9.2")) + "\n")
+        with self.assertRaises(ModelError):
+            gains(self.vvp, path, [("a", 900e6, 0, 1, 1)], self.dir)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ModelError):
+            gains(self.vvp, os.path.join(self.dir, "none.params"), [("a", 900e6, 0, 1, 1)], self.dir)
+
+
+class Fit(unittest.TestCase):
+    """The fit inverts the model: the model's own gains at the fit cases give back its parameters."""
+
+    def test_round_trip(self):
+        d = tempfile.mkdtemp()
+        vvp = compile_model(d)
+        truth = {"feed": rot(2e-5, 30), "unit_i_pos": rot(1e-3, -20), "unit_i_neg": rot(1.02e-3, 161),
+                 "unit_q_pos": rot(0.9e-3, 71), "unit_q_neg": rot(0.88e-3, -108), "bend_i_pos": rot(0.02, 40),
+                 "bend_i_neg": rot(0.025, 35), "bend_q_pos": rot(0.015, -30), "bend_q_neg": rot(0.012, -25),
+                 "cross_like": rot(0.01, 120), "cross_unlike": rot(0.013, 100), "step0": rot(0.2, -3),
+                 "step1": rot(0.4, -3), "step2": rot(0.8, -3), "step3": rot(1.6, -3), "step4": rot(3.2, -3)}
+        freqs = [900e6, 910e6]
+        path = os.path.join(d, "truth.params")
+        characterise.write(path, freqs, {k: [v, v * 1.1] for k, v in truth.items()}, "test")
+        names = list(characterise.CODES)
+        cases = [(n + "_%d" % k, f, 0) + characterise.CODES[n] for n in names for k, f in enumerate(freqs)]
+        g_model = gains(vvp, path, cases, d)
+        g = {n: [g_model[n + "_%d" % k] for k in range(2)] for n in names}
+        # the divider's node: x(step) / x(0) = R(step)
+        x = {0: [1, 1]}
+        for k, s in enumerate(characterise.STEPS):
+            x[s] = [1 / (1 + truth["step%d" % k]), 1 / (1 + truth["step%d" % k] * 1.1)]
+        p = characterise.fit(g, x)
+        for key, v in truth.items():
+            self.assertAlmostEqual(p[key][0], v, delta=1e-9 * max(1, abs(v)), msg=key)
+            self.assertAlmostEqual(p[key][1], v * 1.1, delta=1e-9 * max(1, abs(v)), msg=key)
+
+    def test_axis_without_gain_fails(self):
+        z = [0j]
+        g = {n: [1e-3 + 0j] for n in characterise.CODES}
+        g["zero"] = z
+        g["i_pos_half"] = [0j]
+        g["i_pos"] = [0j]
+        x = {s: [1] for s in (0,) + characterise.STEPS}
+        with self.assertRaises(SystemExit):
+            characterise.fit(g, x)
+
+
+class Agreement(unittest.TestCase):
+    def test_known_difference(self):
+        db, deg = model_agree.difference(rot(1.1e-3, 12), rot(1e-3, 10))
+        self.assertAlmostEqual(db, 20 * math.log10(1.1), delta=1e-9)
+        self.assertAlmostEqual(deg, 2.0, delta=1e-9)
+        db, deg = model_agree.difference(rot(1e-3, 10), rot(1.1e-3, 12))
+        self.assertAlmostEqual(db, -20 * math.log10(1.1), delta=1e-9)
+        self.assertAlmostEqual(deg, -2.0, delta=1e-9)
+
+    def test_zero_gain_fails(self):
+        with self.assertRaises(SystemExit):
+            model_agree.difference(0j, 1e-3)
+
+    def test_worst_both_orders(self):
+        self.assertEqual(model_agree.worst({"a": 0.1, "b": -0.3}), (-0.3, "b"))
+        self.assertEqual(model_agree.worst({"a": -0.3, "b": 0.1}), (-0.3, "a"))
+
+    def test_worst_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            model_agree.worst({"a": 0.1, "b": float("nan")})
+        with self.assertRaises(SystemExit):
+            model_agree.worst({})
+
+
+if __name__ == "__main__":
+    unittest.main()

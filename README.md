@@ -15,8 +15,9 @@ drawn (`layout/vm.tcl`), checked (DRC, LVS, extraction in `signoff/vm.toml`) and
 extraction in every row of `signoff/solsic.toml`; the other blocks are schematics. The whole path
 cancels at every corner of the lock, and every locked row but the NF penalty is met. The error budget
 (`doc/error-budget.md`) is written and misses its target. The planted circuit and layout faults are
-caught. The model, its rows and its fault are not built yet. Everything open stands, with its figure
-and reason, in [`signoff/pending`](signoff/pending).
+caught. The real-number model holds the canceller path and agrees with the transistors at every
+corner; its code selection, the LNA's terms, the model sweep and the model fault are not built yet.
+Everything open stands, with its figure and reason, in [`signoff/pending`](signoff/pending).
 
 ![the drawn vector modulator](doc/vm_layout.png)
 
@@ -111,17 +112,41 @@ carrier period, which reads the transient part low (note `cancel-transient-step`
 the DC path's inductor (with its keep-out) outside the layout factor of 3 that the device area
 takes; the drawn array alone is 86,817 um2 (`vm.area_um2`).
 
+## The model
+
+`model/solsic_model.sv` is real-number SystemVerilog with real-valued ports: from the static pins
+and a tap phasor at the carrier it gives the canceller's share of the differential LNA output. The
+path gain is
+
+    G(step, code) = [F + A_I (1 + c m_Q / 63) + A_Q (1 + c m_I / 63)] / (1 + sum of d_k over the divider's set bits)
+    A_x = m_x u_x,s (1 + b_x,s m_x / 63)
+
+with m the magnitude and s the sign of each axis's code. F is the feed-through at code 0, u the gain
+per LSB of each axis and sign, b the term that grows with the axis's own code (its gate load and
+`out`'s load), c that of the other axis (one value for like signs, one for unlike), and d_k the
+divider's bit k as a change of 1/R. `model/characterise.py` fits them at each point of 860-960 MHz in
+5 MHz steps from one ngspice run of the whole core at the corner and sample being judged (eleven
+codes at step 0 and the five divider bits alone, sixteen operating points), and writes the table that
+the model reads (`NAME FREQ RE IM` a line). The model interpolates between the points and fails on a
+missing, unknown or unreadable line.
+
+The bench `model_agree` characterises at its corner, runs .ac at twelve codes that the fit does not
+use (steps 0 to 31, all four quadrants) and compares the model at 860, 915 and 960 MHz. `make model`
+builds `build/model/solsic_model.vvp`, which `vvp -n build/model/solsic_model.vvp +params=FILE
++cases=FILE` runs on a list of cases (`NAME FREQ DSTEP ICODE QCODE` a line).
+
 ## Run it
 
 The project needs `signoff`, the project's sign-off tool (installed on the design machines; `signoff
-help`), ngspice 45, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+help`), ngspice 45, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus
+Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
 ```
 make          # netlists from the xschem sources, then the whole circuit at tt, 915 MHz: trim search, transient, cancellation
-make test     # the tests of the measurement code
+make test     # the tests of the measurement code and the model
+make model    # the canceller model compiled in Icarus
 make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl, KLayout's Python adds the resistors' EXTBlock
 make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
@@ -154,7 +179,8 @@ lands in 120 minutes on a 2-core machine. The table gives each bench's minutes f
 - `layout/` the Magic Tcl script of the drawn `vm`, the GDS step and the layout plot's generator
 - `signoff/` the configurations (`solsic.toml` for the specification's rows, `vm.toml` for the drawn
   array's DRC, LVS, extraction and its own row), the locked limits copy, `pending`
-- `tests/` tests of the measurement code (`tests/cases/` their inputs)
+- `model/` the real-number model, its Icarus runner and its characterisation
+- `tests/` tests of the measurement code and the model (`tests/cases/` their inputs)
 - `doc/design_review.rst` the review table; `doc/error-budget.md` the cancellation error budget;
   `doc/notes/` each design failure met (seen, cause, fix)
 - `tests/faults/` the planted faults' patches (one in a circuit, one in the layout)
