@@ -40,7 +40,7 @@ def main():
     env = Env()
     env.guess({"sic": 1})
     params = characterise(env)
-    freqs, tran, _ = simulate(env, "model_agree", list(HOLD_OUT))
+    freqs, tran, _, _, _ = simulate(env, "model_agree", list(HOLD_OUT))
     try:
         vvp = compile_model(env.dir)
         cases = [("c%d_%d" % (k, round(f / 1e6)), f, d, i, q)

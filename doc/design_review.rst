@@ -5,7 +5,7 @@ solsic's plan was read three times before and during the build. The first round 
 the plan before any circuit existed. The second round (R12 to R17, and case S1) read the plan again
 after the first cut's figures. The third round (T1 to T13) was one independent reviewer's reading of
 a proposed change of the VM's output, given only the specification and the changed plan; the change
-was not built, for the reasons below. B1 to B15 are faults that the build's own runs found, B8 to B15
+was not built, for the reasons below. B1 to B16 are faults that the build's own runs found, B8 to B16
 once the VM was drawn and extracted.
 
 Each row names the failing case, its severity, the fix or the reason for none, and the run that
@@ -292,3 +292,10 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - none: the coarse step reads low, the safe side, and the finer one would take a transient
        from about 7 to 25 minutes in CI (note ``cancel-transient-step``)
      - the two runs of the note, outside CI
+   * - B16
+     - the model's code selection at tt: with the LNA's gain taken at code 0 only, the model sweep's
+       least case was 22.15 dB, every low case clipped at 63 on one axis
+     - blocks
+     - the LNA's gain carries a term for each axis's code and a disabled value; the pick solves with
+       it before it judges the range (note ``model-pick-lna-code-term``)
+     - ``model_sweep.min_cancel_db``, ``tests/test_model.py``

@@ -19,9 +19,11 @@ CODES = {"zero": (0, 0), "i_pos": (FULL, 0), "i_pos_half": (HALF, 0), "i_neg": (
 # divider bits, each alone at code 0
 STEPS = (1, 2, 4, 8, 16)
 
-# tap source only: the RX sources at zero (an altered value stays for the later analyses)
+# one source at a time (an altered value stays for the later analyses)
 TAP_ONLY = ("alter @vrxp[acmag]=0\nalter @vrxn[acmag]=0\n"
             "alter @vtapp[acmag]=1\nalter @vtapn[acmag]=1\n")
+RX_ONLY = ("alter @vrxp[acmag]=1\nalter @vrxn[acmag]=1\n"
+           "alter @vtapp[acmag]=0\nalter @vtapn[acmag]=0\n")
 
 
 def echo_sweep(key, expr):
@@ -38,33 +40,46 @@ def sweep(res, key, points):
     return [complex(a, b) for a, b in zip(re, im)]
 
 
-# differential path gain, tap pins to the LNA output, and the divider's node over the tap pins
+# differential path gain, tap pins to the LNA output, the divider's node over the tap pins, and the
+# LNA's output over the RX port's EMF
 PATH = "(v(out_p)-v(out_n))/(v(tap_p)-v(tap_n))"
 DIVIDER = "(v(xcore.x_p)-v(xcore.x_n))/(v(tap_p)-v(tap_n))"
+LNA = "(v(out_p)-v(out_n))/(v(erxp)-v(erxn))"
 
 
 def ac_line():
     return "ac lin %d %g %g\n" % (BAND[2], BAND[0], BAND[1])
 
 
-def simulate(env, name, cases):
-    """One ngspice run, one operating point per case (d, i, q): the path's and the divider's
-    sweeps for each."""
-    ctl = PIN_LEVEL + TAP_ONLY
+def simulate(env, name, cases, rx=(), off=False):
+    """One ngspice run, one operating point per case (d, i, q): the path's and the divider's sweeps
+    for each, the LNA's too for the cases whose index is in rx, and with off the LNA's at code 0
+    with the canceller disabled, last. Returns the frequencies, the three lists of sweeps (None
+    where not run) and the disabled sweep."""
+    ctl = PIN_LEVEL
     for k, (d, i, q) in enumerate(cases):
-        ctl += pin_lines(d, i, q) + ac_line() + echo_sweep("g%d" % k, PATH) + echo_sweep("x%d" % k, DIVIDER)
+        ctl += pin_lines(d, i, q) + TAP_ONLY + ac_line()
+        ctl += echo_sweep("g%d" % k, PATH) + echo_sweep("x%d" % k, DIVIDER)
+        if k in rx:
+            ctl += RX_ONLY + ac_line() + echo_sweep("h%d" % k, LNA)
+    if off:
+        ctl += pin_lines(0, 0, 0) + "alter @vsic[dc] = 0\n" + RX_ONLY + ac_line() + echo_sweep("off", LNA)
     ctl += "let sw_f = real(frequency)\n" + "".join(
         "let sw_a = sw_f[%d]\necho \"RES freq $&sw_a\"\n" % n for n in range(BAND[2]))
     res = env.run(name, env.deck(name, {"sic": 1}, ctl))
     freqs = need(res, "freq", BAND[2])
-    return (freqs, [sweep(res, "g%d" % k, BAND[2]) for k in range(len(cases))],
-            [sweep(res, "x%d" % k, BAND[2]) for k in range(len(cases))])
+    n = len(cases)
+    return (freqs, [sweep(res, "g%d" % k, BAND[2]) for k in range(n)],
+            [sweep(res, "x%d" % k, BAND[2]) for k in range(n)],
+            [sweep(res, "h%d" % k, BAND[2]) if k in rx else None for k in range(n)],
+            sweep(res, "off", BAND[2]) if off else None)
 
 
-def fit(g, x):
-    """Model parameters per frequency point from the fit cases' path gains g[name][n] and the
-    divider's gains x[step][n]: {parameter: [complex per point]}."""
-    p = {k: [] for k in ("feed", "unit_i_pos", "unit_i_neg", "unit_q_pos", "unit_q_neg", "bend_i_pos",
+def fit(g, x, h, off):
+    """Model parameters per frequency point from the fit cases' path gains g[name][n], the divider's
+    gains x[step][n], the LNA's gains h[name][n] at code 0 and each axis at full scale, and the
+    disabled LNA's off[n]: {parameter: [complex per point]}."""
+    p = {k: [] for k in ("lna", "lna_i", "lna_q", "lna_off", "feed", "unit_i_pos", "unit_i_neg", "unit_q_pos", "unit_q_neg", "bend_i_pos",
                          "bend_i_neg", "bend_q_pos", "bend_q_neg", "cross_like", "cross_unlike",
                          "step0", "step1", "step2", "step3", "step4")}
     for n in range(len(g["zero"])):
@@ -88,6 +103,13 @@ def fit(g, x):
         for k, s in enumerate(STEPS):
             r = x[s][n] / x[0][n]
             p["step%d" % k].append(1 / r - 1)
+        h0 = h["zero"][n]
+        if abs(h0) == 0:
+            fail("characterise: the LNA has no gain")
+        p["lna"].append(h0)
+        p["lna_i"].append(h["i_pos"][n] / h0 - 1)
+        p["lna_q"].append(h["q_pos"][n] / h0 - 1)
+        p["lna_off"].append(off[n])
     return p
 
 
@@ -104,12 +126,14 @@ def characterise(env, path=None):
     """Simulates the fit cases at this corner and writes the model's parameter file; returns it."""
     names = list(CODES)
     cases = [(0,) + CODES[k] for k in names] + [(s, 0, 0) for s in STEPS]
-    freqs, gains, xs = simulate(env, "model_fit", cases)
+    rx = [names.index(k) for k in ("zero", "i_pos", "q_pos")]
+    freqs, gains, xs, hs, off = simulate(env, "model_fit", cases, rx, off=True)
     g = dict(zip(names, gains))
+    h = {names[k]: hs[k] for k in rx}
     # the divider at step 0 is read in the code-0 case
     x = {0: xs[names.index("zero")]}
     x.update(zip(STEPS, xs[len(names):]))
-    p = fit(g, x)
+    p = fit(g, x, h, off)
     path = path or os.path.join(env.dir, "model.params")
     write(path, freqs, p, env.corner)
     log("characterise: %d points, feed %.3g of full scale at %g Hz" % (

@@ -1,7 +1,8 @@
-// solsic_model: real-number model of the solsic canceller path
-// The canceller's complex gain from the differential tap pins to the differential LNA output, as a
-// phasor at the carrier, per divider step and code. Its parameters come from model/characterise at
-// the corner and sample being judged, as a table over the band that the model interpolates.
+// solsic_model: real-number model of the solsic front end at the carrier
+// The differential LNA output as a phasor: the LNA's gain from the RX port plus the canceller's complex
+// gain from the tap pins, per divider step and code, and the code selection that nulls a given leak.
+// Its parameters come from model/characterise at the corner and sample being judged, as a table over
+// the band that the model interpolates.
 `timescale 1ns / 1ps
 
 module solsic_model #(
@@ -12,8 +13,9 @@ module solsic_model #(
   input  logic [4:0] dstep,               // 0 = least attenuation
   input  logic       i_sgn, q_sgn,        // 1 = negative
   input  logic [5:0] i_mag, q_mag,
+  input  real        rx_re, rx_im,        // differential EMF phasor of the RX port (V)
   input  real        tap_re, tap_im,      // differential tap pin phasor (V)
-  output real        sic_re, sic_im       // canceller's share of the differential output phasor (V)
+  output real        out_re, out_im       // differential LNA output phasor (V)
 );
 
   localparam real FULL = 63.0;
@@ -21,6 +23,8 @@ module solsic_model #(
   // characterised table, one entry per frequency point
   int  points = 0;
   real f_tab [0:POINTS-1];
+  real lna_re [0:2][0:POINTS-1], lna_im [0:2][0:POINTS-1];  // LNA output per RX EMF: code 0, I, Q terms
+  real off_re [0:POINTS-1], off_im [0:POINTS-1];        // the same with the canceller disabled
   real feed_re [0:POINTS-1], feed_im [0:POINTS-1];      // path gain at code 0, step 0
   real unit_re [0:3][0:POINTS-1], unit_im [0:3][0:POINTS-1];  // per LSB: I+, I-, Q+, Q-
   real bend_re [0:3][0:POINTS-1], bend_im [0:3][0:POINTS-1];  // within-axis term: I+, I-, Q+, Q-
@@ -57,7 +61,11 @@ module solsic_model #(
       got = $sscanf(line, "%s %g %g %g", name, f, re, im);
       if (got != 4) $fatal(1, "solsic_model: unreadable line in %s: %s", path, line);
       n = point_of(f);
-      if (name == "feed") begin feed_re[n] = re; feed_im[n] = im; end
+      if (name == "lna") begin lna_re[0][n] = re; lna_im[0][n] = im; end
+      else if (name == "lna_i") begin lna_re[1][n] = re; lna_im[1][n] = im; end
+      else if (name == "lna_q") begin lna_re[2][n] = re; lna_im[2][n] = im; end
+      else if (name == "lna_off") begin off_re[n] = re; off_im[n] = im; end
+      else if (name == "feed") begin feed_re[n] = re; feed_im[n] = im; end
       else if (name == "unit_i_pos") begin unit_re[0][n] = re; unit_im[0][n] = im; end
       else if (name == "unit_i_neg") begin unit_re[1][n] = re; unit_im[1][n] = im; end
       else if (name == "unit_q_pos") begin unit_re[2][n] = re; unit_im[2][n] = im; end
@@ -77,9 +85,9 @@ module solsic_model #(
       lines++;
     end
     $fclose(fd);
-    // every parameter at every point: 16 lines a point
-    if (points == 0 || lines != 16 * points)
-      $fatal(1, "solsic_model: %s holds %0d lines for %0d points, not 16 each", path, lines, points);
+    // every parameter at every point: 20 lines a point
+    if (points == 0 || lines != 20 * points)
+      $fatal(1, "solsic_model: %s holds %0d lines for %0d points, not 20 each", path, lines, points);
   endtask
 
   // ---- interpolation over the band: the two points around f, linear in re and im
@@ -160,16 +168,138 @@ module solsic_model #(
     g_im = ti;
   endtask
 
-  // ---- the ports: a disabled canceller adds nothing
-  always @* begin
-    real g_re, g_im;
-    if (sic_en !== 1'b1 || points == 0) begin
-      sic_re = 0.0;
-      sic_im = 0.0;
+  // the path gain at a signed code
+  task automatic gain_at(input real f, input int d, i, q, output real g_re, g_im);
+    gain(f, d, (i < 0) ? -i : i, (q < 0) ? -q : q, i < 0, q < 0, g_re, g_im);
+  endtask
+
+  // ---- the LNA: output per RX EMF. The VM's output conductance loads out with the code:
+  //   H = H0 (1 + h_I m_I / 63 + h_Q m_Q / 63), and H_off with the canceller disabled
+  task automatic lna(input real f, input bit enabled, input real im_, qm, output real h_re, h_im);
+    int lo, hi;
+    real w, x_re [0:2], x_im [0:2];
+    lo = below(f);
+    hi = above(f);
+    if (lo < 0 || hi < 0) $fatal(1, "solsic_model: %g Hz is outside the characterised band", f);
+    w = weight(f, lo, hi);
+    if (!enabled) begin
+      h_re = (1 - w) * off_re[lo] + w * off_re[hi];
+      h_im = (1 - w) * off_im[lo] + w * off_im[hi];
     end else begin
-      gain(freq, dstep, i_mag, q_mag, i_sgn, q_sgn, g_re, g_im);
-      sic_re = mul_re(g_re, g_im, tap_re, tap_im);
-      sic_im = mul_im(g_re, g_im, tap_re, tap_im);
+      for (int k = 0; k < 3; k++) begin
+        x_re[k] = (1 - w) * lna_re[k][lo] + w * lna_re[k][hi];
+        x_im[k] = (1 - w) * lna_im[k][lo] + w * lna_im[k][hi];
+      end
+      h_re = mul_re(x_re[0], x_im[0], 1 + x_re[1] * im_ / FULL + x_re[2] * qm / FULL,
+                    x_im[1] * im_ / FULL + x_im[2] * qm / FULL);
+      h_im = mul_im(x_re[0], x_im[0], 1 + x_re[1] * im_ / FULL + x_re[2] * qm / FULL,
+                    x_im[1] * im_ / FULL + x_im[2] * qm / FULL);
+    end
+  endtask
+
+  // the whole output at a signed code: leak per RX EMF e and canceller per tap pin t
+  task automatic output_at(input real f, input int d, i, q, input real e_re, e_im, t_re, t_im,
+                           output real o_re, o_im);
+    real g_re, g_im, h_re, h_im;
+    lna(f, 1'b1, (i < 0) ? -i : i, (q < 0) ? -q : q, h_re, h_im);
+    gain_at(f, d, i, q, g_re, g_im);
+    o_re = mul_re(h_re, h_im, e_re, e_im) + mul_re(g_re, g_im, t_re, t_im);
+    o_im = mul_im(h_re, h_im, e_re, e_im) + mul_im(g_re, g_im, t_re, t_im);
+  endtask
+
+  // ---- code selection
+  // For an RX EMF e and a tap t, the path gain that nulls the leak is x = -H e / t, with H at the code
+  // sought. At each step, from the most attenuating down, the code is solved on the chords from code
+  // 0 to full scale of each axis and sign, three times over with H at the last solution; the first
+  // step whose code lies within full scale is taken. The code then walks over its 3 x 3 neighbours by
+  // the whole model until the output stops falling.
+  task automatic pick(input real f, e_re, e_im, t_re, t_im, output int d_sel, i_sel, q_sel,
+                      output bit in_range);
+    real h_re, h_im, z_re, z_im, a_re, a_im, b_re, b_im, x_re, x_im, det, i_r, q_r, best, r, o_re, o_im;
+    int i0, q0, bi, bq, si, sq, moved;
+    if (t_re == 0.0 && t_im == 0.0) $fatal(1, "solsic_model: code selection without a tap");
+    in_range = 1'b0;
+    d_sel = 0;
+    i_r = 0.0;
+    q_r = 0.0;
+    for (int d = 31; d >= 0 && !in_range; d--) begin
+      gain_at(f, d, 0, 0, z_re, z_im);
+      // each sign pair: the chords of both axes, and a solution whose signs agree with them
+      for (int s = 0; s < 4 && !in_range; s++) begin
+        si = (s & 1) ? -1 : 1;
+        sq = (s & 2) ? -1 : 1;
+        gain_at(f, d, si * 63, 0, a_re, a_im);
+        gain_at(f, d, 0, sq * 63, b_re, b_im);
+        a_re = (a_re - z_re) / (si * FULL);
+        a_im = (a_im - z_im) / (si * FULL);
+        b_re = (b_re - z_re) / (sq * FULL);
+        b_im = (b_im - z_im) / (sq * FULL);
+        det = a_re * b_im - b_re * a_im;
+        if (det == 0.0) $fatal(1, "solsic_model: the I and Q gains are parallel at %g Hz", f);
+        i_r = 0.0;
+        q_r = 0.0;
+        for (int pass = 0; pass < 3; pass++) begin
+          // target gain with the LNA at the last solution's magnitudes
+          lna(f, 1'b1, (i_r < 0) ? -i_r : i_r, (q_r < 0) ? -q_r : q_r, h_re, h_im);
+          x_re = -div_re(mul_re(h_re, h_im, e_re, e_im), mul_im(h_re, h_im, e_re, e_im), t_re, t_im);
+          x_im = -div_im(mul_re(h_re, h_im, e_re, e_im), mul_im(h_re, h_im, e_re, e_im), t_re, t_im);
+          i_r = ((x_re - z_re) * b_im - b_re * (x_im - z_im)) / det;
+          q_r = (a_re * (x_im - z_im) - a_im * (x_re - z_re)) / det;
+        end
+        if (i_r * si >= 0 && q_r * sq >= 0 && i_r * si <= FULL && q_r * sq <= FULL) begin
+          in_range = 1'b1;
+          d_sel = d;
+        end
+      end
+    end
+    // beyond full scale even at the least attenuating step: the clipped code at step 0
+    i0 = $rtoi(i_r + ((i_r < 0) ? -0.5 : 0.5));
+    q0 = $rtoi(q_r + ((q_r < 0) ? -0.5 : 0.5));
+    i0 = (i0 > 63) ? 63 : (i0 < -63) ? -63 : i0;
+    q0 = (q0 > 63) ? 63 : (q0 < -63) ? -63 : q0;
+    output_at(f, d_sel, i0, q0, e_re, e_im, t_re, t_im, o_re, o_im);
+    best = o_re ** 2 + o_im ** 2;
+    moved = 1;
+    for (int round = 0; round < 32 && moved; round++) begin
+      moved = 0;
+      bi = i0;
+      bq = q0;
+      for (int di = -1; di <= 1; di++)
+        for (int dq = -1; dq <= 1; dq++)
+          if (i0 + di >= -63 && i0 + di <= 63 && q0 + dq >= -63 && q0 + dq <= 63) begin
+            output_at(f, d_sel, i0 + di, q0 + dq, e_re, e_im, t_re, t_im, o_re, o_im);
+            r = o_re ** 2 + o_im ** 2;
+            if (r < best) begin
+              best = r;
+              bi = i0 + di;
+              bq = q0 + dq;
+              moved = 1;
+            end
+          end
+      i0 = bi;
+      q0 = bq;
+    end
+    i_sel = i0;
+    q_sel = q0;
+  endtask
+
+  // ---- the ports: a disabled canceller adds nothing, and its LNA has its own gain
+  always @* begin
+    real o_re, o_im;
+    int i, q;
+    if (points == 0) begin
+      out_re = 0.0;
+      out_im = 0.0;
+    end else if (sic_en === 1'b1) begin
+      i = i_mag;
+      q = q_mag;
+      output_at(freq, dstep, i_sgn ? -i : i, q_sgn ? -q : q, rx_re, rx_im, tap_re, tap_im, o_re, o_im);
+      out_re = o_re;
+      out_im = o_im;
+    end else begin
+      lna(freq, 1'b0, 0, 0, o_re, o_im);
+      out_re = mul_re(o_re, o_im, rx_re, rx_im);
+      out_im = mul_im(o_re, o_im, rx_re, rx_im);
     end
   end
 

@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise  # noqa: E402
 import model_agree  # noqa: E402
-from icarus import compile_model, gains, ModelError  # noqa: E402
+import model_sweep  # noqa: E402
+from icarus import compile_model, gains, outputs, picks, ModelError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 KNOWN = os.path.join(CASES, "model_known.params")
@@ -43,14 +44,14 @@ class Model(unittest.TestCase):
 
     def test_known_gains(self):
         # 900 MHz: unit 1 mS on I+, -1 mS on I-, j1 mS on Q+, -j1 mS on Q-, feed 0.01 mS, no bend or
-        # cross, bit 0 of the divider doubles 1/R; 920 MHz: every unit twice as large
+        # cross, 1/R = 1 + step / 2; 920 MHz: every unit twice as large
         g = gains(self.vvp, KNOWN, [("a", 900e6, 0, 10, 0), ("b", 910e6, 0, 10, -20),
                                     ("c", 920e6, 1, -63, 5), ("d", 900e6, 3, 0, 0)], self.dir)
         self.assertAlmostEqual(g["a"], complex(10e-3 + 1e-5, 0), delta=1e-12)
         self.assertAlmostEqual(g["b"], complex(15e-3 + 1e-5, -30e-3), delta=1e-12)
-        self.assertAlmostEqual(g["c"], complex((-126e-3 + 1e-5) / 2, 10e-3 / 2), delta=1e-12)
-        # bits 0 and 1: 1/R = 1 + 1 + 3, the feed alone
-        self.assertAlmostEqual(g["d"], complex(1e-5 / 5, 0), delta=1e-14)
+        self.assertAlmostEqual(g["c"], complex((-126e-3 + 1e-5) / 1.5, 10e-3 / 1.5), delta=1e-12)
+        # step 3: 1/R = 2.5, the feed alone
+        self.assertAlmostEqual(g["d"], complex(1e-5 / 2.5, 0), delta=1e-14)
 
     def test_bend_and_cross(self):
         # bend 0.063 on I+ at 900 MHz: half a percent more per LSB at 5 LSB, none on I-; cross 0.126
@@ -69,6 +70,37 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(g["b"], complex(5e-3 * 1.005 * 1.126 + 1e-5, 63e-3 * 1.01), delta=1e-12)
         self.assertAlmostEqual(g["c"], complex(-5e-3 + 1e-5, 0), delta=1e-12)
         self.assertAlmostEqual(g["d"], complex(5e-3 * 1.005 * 0.937 + 1e-5, -63e-3 * 0.995), delta=1e-12)
+
+    def test_output_with_the_lna(self):
+        # LNA 0.01 per RX EMF at code 0, growing 1% per 6.3 LSB on I (lna_i 0.1), 0.02 disabled
+        path = os.path.join(self.dir, "lna.params")
+        text = read(KNOWN)
+        self.assertIn("lna_i 9.000000e+08 0 0", text)
+        write(path, text.replace("lna_i 9.000000e+08 0 0", "lna_i 9.000000e+08 0.1 0"))
+        e, t = complex(2, 1), complex(0, 1)
+        o = outputs(self.vvp, path, [("a", 900e6, 1, 0, 0, 0, e, t), ("b", 900e6, 1, 0, 63, 0, e, t),
+                                     ("c", 900e6, 0, 0, 63, 0, e, t)], self.dir)
+        self.assertAlmostEqual(o["a"], 0.01 * e + 1e-5 * t, delta=1e-12)
+        self.assertAlmostEqual(o["b"], 0.011 * e + (63e-3 + 1e-5) * t, delta=1e-12)
+        self.assertAlmostEqual(o["c"], 0.02 * e, delta=1e-12)
+
+    def test_pick(self):
+        # leak -(0.04 + 0.02j) against a unit tap: step 1 (step 2 would ask for 80 LSB), code 60, 30;
+        # a leak four times smaller: step 10, code 60, 30; the opposite leak: code -60, -30; a leak of
+        # 80 LSB at step 0: clipped at 63
+        p = picks(self.vvp, KNOWN, [("a", 900e6, complex(-4, -2), 1), ("b", 900e6, complex(-1, -0.5), 1),
+                                    ("c", 900e6, complex(4, 2), 1), ("d", 900e6, complex(-8, 0), 1)], self.dir)
+        self.assertEqual(p["a"][:4], (1, 60, 30, 1))
+        self.assertAlmostEqual(p["a"][4], abs(complex(-0.04 + 1e-5 / 1.5, -0.02)), delta=1e-12)
+        self.assertAlmostEqual(p["a"][5], 1e-5 / 1.5, delta=1e-12)
+        self.assertEqual(p["b"][:4], (10, 60, 30, 1))
+        self.assertAlmostEqual(p["b"][5], 1e-5 / 6, delta=1e-12)
+        self.assertEqual(p["c"][:4], (1, -60, -30, 1))
+        self.assertEqual(p["d"][:4], (0, 63, 0, 0))
+
+    def test_pick_without_tap_fails(self):
+        with self.assertRaises(ModelError):
+            picks(self.vvp, KNOWN, [("a", 900e6, complex(-4, -2), 0j)], self.dir)
 
     def test_outside_band_fails(self):
         with self.assertRaises(ModelError):
@@ -106,6 +138,8 @@ class Fit(unittest.TestCase):
                  "bend_i_neg": rot(0.025, 35), "bend_q_pos": rot(0.015, -30), "bend_q_neg": rot(0.012, -25),
                  "cross_like": rot(0.01, 120), "cross_unlike": rot(0.013, 100), "step0": rot(0.2, -3),
                  "step1": rot(0.4, -3), "step2": rot(0.8, -3), "step3": rot(1.6, -3), "step4": rot(3.2, -3)}
+        truth.update({"lna": rot(0.02, 150), "lna_i": rot(0.03, -10), "lna_q": rot(0.02, 5),
+                      "lna_off": rot(0.03, 140)})
         freqs = [900e6, 910e6]
         path = os.path.join(d, "truth.params")
         characterise.write(path, freqs, {k: [v, v * 1.1] for k, v in truth.items()}, "test")
@@ -117,7 +151,11 @@ class Fit(unittest.TestCase):
         x = {0: [1, 1]}
         for k, s in enumerate(characterise.STEPS):
             x[s] = [1 / (1 + truth["step%d" % k]), 1 / (1 + truth["step%d" % k] * 1.1)]
-        p = characterise.fit(g, x)
+        h = {"zero": [truth["lna"], truth["lna"] * 1.1],
+             "i_pos": [truth["lna"] * (1 + truth["lna_i"]), truth["lna"] * 1.1 * (1 + truth["lna_i"] * 1.1)],
+             "q_pos": [truth["lna"] * (1 + truth["lna_q"]), truth["lna"] * 1.1 * (1 + truth["lna_q"] * 1.1)]}
+        off = [truth["lna_off"], truth["lna_off"] * 1.1]
+        p = characterise.fit(g, x, h, off)
         for key, v in truth.items():
             self.assertAlmostEqual(p[key][0], v, delta=1e-9 * max(1, abs(v)), msg=key)
             self.assertAlmostEqual(p[key][1], v * 1.1, delta=1e-9 * max(1, abs(v)), msg=key)
@@ -129,8 +167,9 @@ class Fit(unittest.TestCase):
         g["i_pos_half"] = [0j]
         g["i_pos"] = [0j]
         x = {s: [1] for s in (0,) + characterise.STEPS}
+        h = {n: [0.01] for n in ("zero", "i_pos", "q_pos")}
         with self.assertRaises(SystemExit):
-            characterise.fit(g, x)
+            characterise.fit(g, x, h, [0.02])
 
 
 class Agreement(unittest.TestCase):
@@ -159,3 +198,30 @@ class Agreement(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Sweep(unittest.TestCase):
+    def test_cases(self):
+        c = model_sweep.cases()
+        self.assertEqual(len(c), 96)
+        self.assertEqual(len({n for n, _, _, _ in c}), 96)
+        # -20 dBm available from 100 ohm: 63.2 mV rms of EMF across the port, 89.4 mV peak; tap 3 V
+        n, f, e, t = next(x for x in c if x[0] == "f915_p20_a90")
+        self.assertAlmostEqual(abs(e), 0.0894427, delta=1e-6)
+        self.assertAlmostEqual(math.degrees(cmath.phase(e)), 90, delta=1e-9)
+        self.assertEqual(t, 3 + 0j)
+
+    def test_known_cancellation(self):
+        self.assertAlmostEqual(model_sweep.cancellation(0.2, 0.002), 40.0, delta=1e-9)
+
+    def test_zero_output_fails(self):
+        with self.assertRaises(SystemExit):
+            model_sweep.cancellation(0.2, 0.0)
+
+    def test_least_both_orders(self):
+        self.assertEqual(model_sweep.least({"a": 31.0, "b": 28.5}), (28.5, "b"))
+        self.assertEqual(model_sweep.least({"a": 28.5, "b": 31.0}), (28.5, "a"))
+
+    def test_least_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            model_sweep.least({"a": 31.0, "b": None})

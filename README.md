@@ -14,9 +14,11 @@ The requirement is the project's *solsic specification* (its binding rows and De
 drawn (`layout/vm.tcl`), checked (DRC, LVS, extraction in `signoff/vm.toml`) and simulated from its
 extraction in every row of `signoff/solsic.toml`; the other blocks are schematics. The whole path
 cancels at every corner of the lock, and every locked row but the NF penalty is met. The error budget
-(`doc/error-budget.md`) is written and misses its target. The planted circuit and layout faults are
-caught. The real-number model holds the canceller path and agrees with the transistors at every
-corner; its code selection, the LNA's terms, the model sweep and the model fault are not built yet.
+(`doc/error-budget.md`) is written and misses its target. The real-number model holds the LNA's gain
+and the canceller path with its code selection, agrees with the transistors at every corner, and
+its own sweep cancels 25 dB in every case; the cancel benches do not take their codes from it yet.
+The planted faults (two in circuits, one of them caught by the model's agreement, and one in the
+layout) are caught.
 Everything open stands, with its figure and reason, in [`signoff/pending`](signoff/pending).
 
 ![the drawn vector modulator](doc/vm_layout.png)
@@ -114,26 +116,33 @@ takes; the drawn array alone is 86,817 um2 (`vm.area_um2`).
 
 ## The model
 
-`model/solsic_model.sv` is real-number SystemVerilog with real-valued ports: from the static pins
-and a tap phasor at the carrier it gives the canceller's share of the differential LNA output. The
-path gain is
+`model/solsic_model.sv` is real-number SystemVerilog with real-valued ports. From the static pins, the
+RX port's EMF and the tap pins, as phasors at the carrier, it gives the differential LNA output
 
+    out = H e + G t,   H = H0 (1 + h_I m_I / 63 + h_Q m_Q / 63), or H_off with the canceller disabled
     G(step, code) = [F + A_I (1 + c m_Q / 63) + A_Q (1 + c m_I / 63)] / (1 + sum of d_k over the divider's set bits)
     A_x = m_x u_x,s (1 + b_x,s m_x / 63)
 
-with m the magnitude and s the sign of each axis's code. F is the feed-through at code 0, u the gain
-per LSB of each axis and sign, b the term that grows with the axis's own code (its gate load and
-`out`'s load), c that of the other axis (one value for like signs, one for unlike), and d_k the
-divider's bit k as a change of 1/R. `model/characterise.py` fits them at each point of 860-960 MHz in
-5 MHz steps from one ngspice run of the whole core at the corner and sample being judged (eleven
-codes at step 0 and the five divider bits alone, sixteen operating points), and writes the table that
-the model reads (`NAME FREQ RE IM` a line). The model interpolates between the points and fails on a
-missing, unknown or unreadable line.
+with m the magnitude and s the sign of each axis's code. H is the LNA's output per RX EMF, which the
+VM's output conductance changes with the code. F is the canceller's feed-through at code 0, u the
+gain per LSB of each axis and sign, b the term that grows with the axis's own code (its gate load
+and `out`'s load), c that of the other axis (one value for like signs, one for unlike), and d_k the
+divider's bit k as a change of 1/R. Its code selection takes the most attenuating step at which the
+code that nulls the leak lies within full scale, then walks to the nearest code by the whole model.
+
+`model/characterise.py` fits the parameters at each point of 860-960 MHz in 5 MHz steps from one
+ngspice run of the whole core at the corner and sample being judged (eleven codes at step 0, the five
+divider bits alone, the LNA at three codes and disabled: twenty operating points) and writes the
+table that the model reads (`NAME FREQ RE IM` a line). The model interpolates between the points and
+fails on a missing, unknown or unreadable line. The LNA's compression and noise and the path's
+large-signal change are not in it yet.
 
 The bench `model_agree` characterises at its corner, runs .ac at twelve codes that the fit does not
-use (steps 0 to 31, all four quadrants) and compares the model at 860, 915 and 960 MHz. `make model`
-builds `build/model/solsic_model.vvp`, which `vvp -n build/model/solsic_model.vvp +params=FILE
-+cases=FILE` runs on a list of cases (`NAME FREQ DSTEP ICODE QCODE` a line).
+use (steps 0 to 31, all four quadrants) and compares the model at 860, 915 and 960 MHz. The bench
+`model_sweep` characterises at its corner and lets the model pick the step and code for each of the
+96 cases of the Definitions. `make model` builds `build/model/solsic_model.vvp`, which `vvp -n
+build/model/solsic_model.vvp +params=FILE +cases=FILE` runs on a list of cases (the kinds of line are
+in `model/solsic_model_run.sv`).
 
 ## Run it
 
@@ -183,4 +192,4 @@ lands in 120 minutes on a 2-core machine. The table gives each bench's minutes f
 - `tests/` tests of the measurement code and the model (`tests/cases/` their inputs)
 - `doc/design_review.rst` the review table; `doc/error-budget.md` the cancellation error budget;
   `doc/notes/` each design failure met (seen, cause, fix)
-- `tests/faults/` the planted faults' patches (one in a circuit, one in the layout)
+- `tests/faults/` the planted faults' patches (two in circuits, one in the layout)
