@@ -50,11 +50,11 @@ Everything open stands, with its figure and reason, in [`signoff/pending`](signo
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit `599199e` (`signoff run signoff/solsic.toml`; the
+Figures from `.ci/run` on a clean clone at commit `0253109` (`signoff run signoff/solsic.toml`; the
 vector modulator from its extraction, capacitance only, every other block from its schematic;
 corners tt, ss_cold, ss_hot, ff_cold of the lock; five fixed-seed mismatch samples at tt for
-`cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses listed in `signoff/pending`; the
-planted circuit fault was caught. `signoff run signoff/vm.toml` in the same run: SIGNOFF PASS (DRC,
+`cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses listed in `signoff/pending`; both
+planted circuit faults were caught. `signoff run signoff/vm.toml` in the same run: SIGNOFF PASS (DRC,
 LVS, extraction, the array's row and the planted layout fault). "Worst corner" is the least value
 for a minimum and the greatest for a maximum. Rows marked "(project)" are the project's own.
 
@@ -65,7 +65,7 @@ for a minimum and the greatest for a maximum. Rows marked "(project)" are the pr
 | cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 39.09 | 36.65 (ff_cold) | met |
 | cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 36.20 | | met |
 | cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 35.07 (tt sample 5) | met |
-| model_sweep | `model_sweep.min_cancel_db` | >= 25 dB | | | not built (pending) |
+| model_sweep | `model_sweep.min_cancel_db` | >= 25 dB | 38.12 | 37.32 (ss_cold) | met |
 | lna_gain | `lna_ac.gain_min_db` | >= 12 dB | 14.79 | 14.69 (ff_cold) | met |
 | lna_stability | `lna_stb.phase_margin_deg` | >= 45 deg | 70.26 | 59.90 (ff_cold) | met |
 | startup | `startup.max_error_mv` | <= 20 mV | 11.58 | 13.19 (ss_hot) | met |
@@ -74,7 +74,8 @@ for a minimum and the greatest for a maximum. Rows marked "(project)" are the pr
 | ratings_lv | `ratings.lv_peak_v` | <= 1.5 V | 1.206 | 1.327 (ff_cold) | met |
 | ratings_hv | `ratings.hv_peak_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
 | power | `power.total_mw` | <= 60 mW | 52.90 | | met |
-| model_gain, model_phase | `model_agree.*` | <= 0.25 dB, <= 1.5 deg | | | not built (pending) |
+| model_gain | `model_agree.gain_err_db` | <= 0.25 dB | 0.031 | 0.039 (ss_hot) | met |
+| model_phase | `model_agree.phase_err_deg` | <= 1.5 deg | 0.233 | 0.255 (ff_cold) | met |
 | cancel_*_stretch | `cancel_*.cancel_db` | >= 32 dB (stretch) | 36.20-39.09 | | met |
 | nf_penalty_stretch | `noise.nf_penalty_db` | <= 1 dB (stretch) | 2.453 | 2.732 (ss_cold) | missed (gates nothing) |
 | area | `area.core_um2` | reported | 770,041 um2 | | reported |
@@ -160,24 +161,27 @@ make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl
 make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 54 minutes on 8 cores and 360 CPU-minutes (`.ci/run` on a clean clone at commit
-`599199e`, 3218 s, user time from `time`; for about 20 of those minutes one to three simulations of
-other work ran beside it). Every deck but `noise` now solves with KLU, which took the CPU time from
-about 780 minutes. CI must stay within 200 CPU-minutes, with no bench run over 8 minutes, so that it
-lands in 120 minutes on a 2-core machine. The table gives each bench's minutes from its run folders
-(first deck written to last log closed, one ngspice thread a run, so about its CPU time).
+`make check` took 61 minutes on 8 cores and 428 CPU-minutes (`.ci/run` on a clean clone at commit
+`0253109`, 3636 s, user time from `time`, nothing else running). Every deck but `noise` solves with
+KLU, which took the CPU time of the same benches from about 780 minutes to 360 (clean-clone run at
+`599199e`); the model's two benches and its fault added the rest. CI must stay within 200
+CPU-minutes, with no bench run over 8 minutes, so that it lands in 120 minutes on a 2-core machine.
+The table gives each bench's minutes from its run folders (first deck written to last log closed,
+one ngspice thread a run, so about its CPU time).
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| cancel_915 | 9 (4 corners, 5 samples) | 109.7 | 19.6 (tt sample 4) |
-| desense | 4 | 47.5 | 13.0 (ff_cold) |
-| cancel_960 | 4 | 42.3 | 16.1 (ss_hot) |
-| cancel_860 | 4 | 38.1 | 10.4 (ff_cold) |
-| powerup | 4 | 35.5 | 9.1 (ss_hot) |
-| path_gain | 4 | 20.5 | 5.2 (tt) |
-| ratings | 4 | 18.7 | 4.9 (ss_hot) |
-| lna_stb | 4, and 4 more for the planted fault | 17.3 and 17 | 4.6 (ss_cold) |
-| lna_ac, startup, vm_range, vm_margins, noise, power | 4 each (power 1) | 6.4, 5.8, 5.9, 5.2, 5.1, 2.2 | 1.7 (lna_ac, ss_cold) |
+| cancel_915 | 9 (4 corners, 5 samples) | 111.4 | 18.5 (tt sample 4) |
+| cancel_960 | 4 | 43.1 | 16.5 (ss_hot) |
+| cancel_860 | 4 | 41.9 | 11.4 (ff_cold) |
+| desense | 4 | 39.4 | 10.4 (ff_cold) |
+| model_agree | 4, and 4 more for the model's planted fault | 30.0 and about 30 | 8.0 (ss_cold) |
+| powerup | 4 | 29.9 | 7.7 (tt) |
+| model_sweep | 4 | 19.4 | 5.5 (ff_cold) |
+| lna_stb | 4, and 4 more for the planted loop fault | 16.2 and about 16 | 4.4 (ss_cold) |
+| path_gain | 4 | 15.5 | 4.1 (ss_hot) |
+| ratings | 4 | 15.4 | 3.9 (ss_cold) |
+| lna_ac, startup, noise, vm_range, vm_margins, power | 4 each (power 1) | 6.8, 5.9, 5.1, 4.7, 4.2, 1.8 | 1.9 (lna_ac, ss_cold) |
 
 ## Layout of the repository
 

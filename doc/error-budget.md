@@ -14,12 +14,12 @@ magnitude). The items add linearly to a worst case and in quadrature to a typica
 | DAC mismatch after the +-1 LSB search, 3 sigma | 0.44% | largest carry, sigma 0.069 LSB on the worse axis (`benches/blocks/vm_mismatch.py`, ten seeds, tt, schematic netlists of commit `59d6c93`) |
 | drift over +-10 K after a trim | 1.17% | trim at 27 C gives 46.4 dB in .ac; the same code gives 44.9 dB at 17 C and 38.6 dB at 37 C, whose whole residue is taken (`benches/blocks/drift.py`, tt, 915 MHz, schematic netlists of commit `59d6c93`) |
 | large-signal change of the path at the selected code | 1.47% | the canceller path alone, tap pins to the current into a held `out`, transient at the full tap against .ac, at full code and step 0, which bounds the selected codes (it read above them at every corner in note `path-large-signal`); worst of the four corners, ff_cold (`path_gain`, `.ci/run` at commit `599199e`, extracted vm) |
-| model | 0.6% | the plan's allowance; the model is not built |
+| model | 0.63% | the largest gain and phase differences of the model at the twelve hold-out codes, 0.039 dB (ss_hot) and 0.25 deg (ff_cold), taken together as one vector (`model_agree`, `.ci/run` at commit `4954018`) |
 
 | sum | share | cancellation |
 |---|---|---|
-| linear | 5.4% | 25.3 dB |
-| root sum of squares | 2.7% | 31.5 dB |
+| linear | 5.5% | 25.3 dB |
+| root sum of squares | 2.7% | 31.4 dB |
 
 ## What it says
 
