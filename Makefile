@@ -1,8 +1,9 @@
 # solsic: receive front end (LNA + carrier self-interference canceller), IHP SG13G2.
-#   make          netlists, then the whole circuit at tt, 915 MHz: trim, transient, cancellation
+#   make          netlists, then the whole circuit at tt, 915 MHz: model pick, transient, cancellation
 #   make test     tests of the measurement code
 #   make layout   the drawn vm (Magic, then the resistors' EXTBlock)
 #   make model    the canceller model compiled in Icarus
+#   make trim     the trim search beside the model's pick, the three cancel benches at tt
 #   make check    what CI runs: netlists and layout from source, tests, then signoff run on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -16,7 +17,7 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check main clean blocks test model
+.PHONY: all netlists check main clean blocks test model trim
 all: netlists main
 
 netlists: $(NETLISTS)
@@ -48,6 +49,19 @@ check: netlists layout test
 	@mkdir -p build; for c in $(CONFIGS); do signoff run $$c >build/$$(basename $$c .toml).signoff.log 2>&1 & done; wait
 	@status=0; for c in $(CONFIGS); do log=build/$$(basename $$c .toml).signoff.log; echo "== signoff run $$c"; cat $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; done; exit $$status
+
+# The trim search that picked the codes before the model, kept for comparison: each cancel bench at
+# tt with the model's pick, then with the trim search on the same header and netlist.
+TRIM := cancel_860:860e6:45 cancel_915:915e6:160 cancel_960:960e6:290
+trim: netlists layout
+	@for x in $(TRIM); do IFS=: read bench freq phase <<< "$$x"; \
+	  signoff sim signoff/solsic.toml $$bench --corner tt --samples 0 || exit 1; \
+	  run=$(CURDIR)/build/signoff/solsic.sim.$$bench/spec/$$bench/tt; mkdir -p build/trim; \
+	  SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice SIGNOFF_CORNER=tt \
+	    SIGNOFF_DIR=$(CURDIR)/build/trim/$$bench python3 benches/cancel.py --freq $$freq --phase $$phase \
+	    --pick trim >build/trim/$$bench.figures || exit 1; \
+	  echo "== $$bench, model's pick"; cat $$run/command.log | grep ' = '; \
+	  echo "== $$bench, trim search"; cat build/trim/$$bench.figures; done
 
 clean:
 	rm -rf build spec

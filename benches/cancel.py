@@ -4,11 +4,14 @@ import math
 
 from solsic_bench import Env, figure, log, fail, read_wrdata, tone, db, rx_emf_peak_per_side
 from trim import Trim
+from pick import model_pick
 
 # Periods of the transient; its residue is read over the last WINDOW periods and must have stopped
 # moving against the WINDOW before (SETTLED, relative), else the run is made twice as long, once.
-PERIODS = 36
-WINDOW = 6
+# The residue settles within about five periods of the tap's start at every corner; a slow drift
+# of a few percent over tens of periods remains at ss_hot, which the doubled run reads.
+PERIODS = 16
+WINDOW = 4
 SETTLED = 0.03
 
 
@@ -20,7 +23,7 @@ def transient(env, name, f, d, i, q, vtap, vrx, phrx):
         tstop = periods * T
         data = name + ".txt"
         ctl = ("save out_p out_n tap_p\n"
-               "tran %g %g 0 %g\n" % (T / 50, tstop, T / 40) +
+               "tran %.12g %.12g 0 %.12g\n" % (T / 50, tstop, T / 40) +
                "wrdata %s v(out_p) v(out_n) v(tap_p)\n" % data +
                "echo \"RES done 1\"\n")
         params = {"frf": f, "sic": 1, "dstep": d, "icode": i, "qcode": q,
@@ -52,12 +55,22 @@ def main():
     ap.add_argument("--freq", type=float, required=True)
     ap.add_argument("--phase", type=float, required=True, help="interference phase against the tap (deg)")
     ap.add_argument("--power", type=float, default=-20.0, help="available interference power (dBm)")
+    ap.add_argument("--pick", choices=("model", "trim"), default="model",
+                    help="code selection: the model's, or the trim search's kept for comparison")
     a = ap.parse_args()
     env = Env()
     env.guess({"frf": a.freq, "sic": 1})
     name = "c%d" % round(a.freq / 1e6)
     tr = Trim(env, a.freq, a.phase, a.power, name)
-    d, i, q = tr.run()
+    predicted = None
+    if a.pick == "model":
+        d, i, q, tr.in_range, predicted = model_pick(env, a.freq, a.phase, a.power, name)
+        # an operating point at the code starts every later deck: from the one at code 0, each
+        # operating point there fell back to gmin stepping (ss_hot)
+        env.guess({"frf": a.freq, "sic": 1, "dstep": d, "icode": i, "qcode": q})
+        tr.at_code(d, i, q)
+    else:
+        d, i, q = tr.run()
     if not tr.in_range:
         log("%s: the leak is beyond full scale at the least attenuating step; code clipped" % name)
     # .ac at +-1 LSB on each axis (the selected code itself counts only in transient, the stricter
@@ -88,6 +101,8 @@ def main():
     figure("ac_batches", tr.batches)
     figure("tran_moved_pct", 100 * max(ref_moved, sel_moved))
     figure("leak_ls_change_pct", leak_ls)
+    if predicted is not None:
+        figure("model_cancel_db", predicted)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Gain desensitization of a small tone under a cancelled carrier (bench desense)."""
 from solsic_bench import Env, figure, log, read_wrdata, tone, db, rx_emf_peak_per_side
 from trim import Trim
+from pick import model_pick
 
 F_C, F_T = 920e6, 940e6
 PHASE = 160.0
@@ -13,7 +14,7 @@ def run(env, name, d, i, q, vtap, vrx, phrx, vtone):
     t1 = t0 + WINDOW_NS * 1e-9
     data = name + ".txt"
     ctl = ("save out_p out_n tap_p\n"
-           "tran %g %g 0 %g\n" % (1 / F_T / 50, t1, 1 / F_T / 40) +
+           "tran %.12g %.12g 0 %.12g\n" % (1 / F_T / 50, t1, 1 / F_T / 40) +
            "wrdata %s v(out_p) v(out_n) v(tap_p)\n" % data + "echo \"RES done 1\"\n")
     p = {"frf": F_C, "sic": 1, "dstep": d, "icode": i, "qcode": q, "vtap": vtap, "vrx": vrx,
          "phrx": phrx, "ftone": F_T, "vtone": vtone}
@@ -27,7 +28,9 @@ def main():
     env = Env()
     env.guess({"frf": F_C, "sic": 1})
     tr = Trim(env, F_C, PHASE, -25.0, "ds920")
-    d, i, q = tr.run()
+    d, i, q, _, _ = model_pick(env, F_C, PHASE, -25.0, "ds920")
+    env.guess({"frf": F_C, "sic": 1, "dstep": d, "icode": i, "qcode": q})
+    tr.calibrate(d)
     vtap = tr.tap_emf(d)
     phrx = tr.rx_phase(d)
     vrx = rx_emf_peak_per_side(-25.0)

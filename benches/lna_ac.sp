@@ -25,6 +25,8 @@ let zin = (v(portp)-v(portn)) / ((v(etnp)-v(portp))/50)
 let s11 = abs((zin-100)/(zin+100))
 let s11_dis_max = vecmax(db(s11))
 let gdis_min = vecmin(db(g_dis))
+let s11_db = db(s11)
+wrdata lna_dis.txt db(g_dis) s11_db
 * 2: enabled at zero code
 alterparam sic=1
 reset
@@ -41,6 +43,8 @@ let zinf = (v(portp)-v(portn)) / ((v(etnp)-v(portp))/50)
 let s11f = abs((zinf-100)/(zinf+100))
 let s11_full_max = vecmax(db(s11f))
 let gfull_min = vecmin(db(g_full))
+let s11f_db = db(s11f)
+wrdata lna_full.txt db(g_full) s11f_db
 let stepf = vecmax(abs(db(g_full) - db(ac1.g_dis)))
 let g915 = db(ac1.g_dis[11])
 * 4: Norton current, out AC-shorted, canceller enabled at zero code

@@ -9,24 +9,17 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 from solsic_bench import Env, figure, log, fail, rx_emf_peak_per_side  # noqa: E402
 from characterise import characterise  # noqa: E402
 from icarus import compile_model, picks, ModelError  # noqa: E402
+from pick import case  # noqa: E402
 
 FREQS = (860e6, 915e6, 960e6)
 PHASES = tuple(range(0, 360, 45))
 POWERS = (-35, -30, -25, -20)
-TAP_PIN = 1.5
 
 
 def cases():
-    """(name, freq, RX EMF, tap pin) for each case, differential phasors; the interference phase is
-    the RX EMF's against the tap pins."""
-    tap = 2 * TAP_PIN + 0j
-    out = []
-    for f in FREQS:
-        for p in POWERS:
-            for ph in PHASES:
-                e = 2 * rx_emf_peak_per_side(p) * cmath.exp(1j * math.radians(ph))
-                out.append(("f%d_p%d_a%d" % (round(f / 1e6), -p, ph), f, e, tap))
-    return out
+    """(name, freq, RX EMF, tap pin) for each case, as the model reads them."""
+    return [case("f%d_p%d_a%d" % (round(f / 1e6), -p, ph), f, ph, p)
+            for f in FREQS for p in POWERS for ph in PHASES]
 
 
 def cancellation(out0, out):

@@ -269,19 +269,23 @@ def read_wrdata(path, ncols):
 
 
 def tone(t, v, f, t0, t1):
-    """Complex amplitude (peak) of v at frequency f over [t0, t1] (whole periods), trapezoidal."""
+    """Complex amplitude (peak) of v at frequency f over [t0, t1] (whole periods), trapezoidal. The
+    segments that the window's edges cut are cut there too (v linear between its points): a window
+    that dropped them read the amplitude up to one time step's share of the window low."""
     acc = 0j
     n = 0
+    w = -2j * math.pi * f
     for k in range(1, len(t)):
-        if t[k - 1] < t0 - 1e-15 or t[k] > t1 + 1e-15:
+        a, b = max(t[k - 1], t0), min(t[k], t1)
+        if b <= a:
             continue
         dt = t[k] - t[k - 1]
-        a = v[k - 1] * cmath.exp(-2j * math.pi * f * t[k - 1])
-        b = v[k] * cmath.exp(-2j * math.pi * f * t[k])
-        acc += 0.5 * (a + b) * dt
+        va = v[k - 1] + (v[k] - v[k - 1]) * (a - t[k - 1]) / dt
+        vb = v[k - 1] + (v[k] - v[k - 1]) * (b - t[k - 1]) / dt
+        acc += 0.5 * (va * cmath.exp(w * a) + vb * cmath.exp(w * b)) * (b - a)
         n += 1
-    if n < 16:
-        fail("too few points in the measuring window")
+    if n < 16 or t[0] > t0 + 1e-15 or t[-1] < t1 - 1e-15:
+        fail("too few points in the measuring window, or the window outside the run")
     return 2 * acc / (t1 - t0)
 
 

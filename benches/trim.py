@@ -1,8 +1,12 @@
-"""Trim search of the canceller code at one corner and sample, until the model picks the code."""
+"""Trim search of the canceller code at one corner and sample, and .ac at a given code."""
 import cmath
 import math
 
 from solsic_bench import echo_complex, phasor, log, fail, rx_emf_peak_per_side, pin_lines, PIN_LEVEL
+
+# the nodes that the .ac batches read: ngspice keeps every node of every analysis otherwise, and its
+# control language then spends longer than the analyses looking vectors up
+SAVE = "save out_p out_n tap_p xcore.x_p\n"
 
 TAP_PIN = 1.5
 MAXC = 63
@@ -42,7 +46,7 @@ class Trim:
         """One ngspice run: calibrate each step in `steps` (tap source only, code 0), or run
         `codes` at steps already calibrated (never both: the codes need the calibration)."""
         self.batches += 1
-        ctl = PIN_LEVEL
+        ctl = SAVE + PIN_LEVEL
         ctl += "".join(self._cal_block(d, k) for k, d in enumerate(steps))
         ctl += "".join(self._code_block(d, i, q, k) for k, (d, i, q) in enumerate(codes))
         res = self.env.run("%s_ac%02d" % (self.name, self.batches),
@@ -125,6 +129,37 @@ class Trim:
         self.plusminus = [c] + [(d_sel, self.clamp(c[1] + a), self.clamp(c[2] + b))
                                 for a, b in ((1, 0), (-1, 0), (0, 1), (0, -1))]
         self.evaluate(self.plusminus)
+        return c
+
+    def at_code(self, d, i, q):
+        """The .ac points of the Definitions around a code picked elsewhere, in one ngspice run: the
+        step's calibration first (tap source alone, code 0), then code 0, the code and the code
+        +-1 LSB on each axis with the tap EMF and RX phase computed from it in the run."""
+        c = (d, self.clamp(i), self.clamp(q))
+        self.sel = c
+        self.ref = (d, 0, 0)
+        self.plusminus = [c] + [(d, self.clamp(i + a), self.clamp(q + b))
+                                for a, b in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+        points = list(dict.fromkeys([self.ref] + self.plusminus))
+        self.batches += 1
+        ctl = SAVE + PIN_LEVEL + self._cal_block(d, 0)
+        ctl += ("let cal_at = %.9g / mag(v(tap_p))\nlet cal_ph = %.9g + 180 / pi * ph(v(tap_p))\n"
+                "let cal_pn = cal_ph + 180\n"
+                "set cal_at = \"$&cal_at\"\nset cal_ph = \"$&cal_ph\"\nset cal_pn = \"$&cal_pn\"\n"
+                % (TAP_PIN, self.phi))
+        for k, (pd, pi_, pq) in enumerate(points):
+            ctl += pin_lines(pd, pi_, pq) + (
+                "alter @vtapp[acmag]=$cal_at\nalter @vtapn[acmag]=$cal_at\n"
+                "alter @vrxp[acmag]=%.9g\nalter @vrxn[acmag]=%.9g\n"
+                "alter @vrxp[acphase]=$cal_ph\nalter @vrxn[acphase]=$cal_pn\n"
+                "ac lin 1 %g %g\n" % (self.a_rx, self.a_rx, self.f, self.f))
+            ctl += echo_complex("o%dO" % k, "v(out_p)-v(out_n)")
+        res = self.env.run("%s_ac%02d" % (self.name, self.batches),
+                           self.env.deck("%s .ac at the code" % self.name, {"frf": self.f, "sic": 1}, ctl))
+        self.runs += 1 + len(points)
+        self.cal[d] = (phasor(res, "c0P"), phasor(res, "c0X"))
+        for k, p in enumerate(points):
+            self.out[p] = phasor(res, "o%dO" % k)
         return c
 
     def search(self, d_sel, gi, gq, drive):

@@ -47,6 +47,11 @@ DIVIDER = "(v(xcore.x_p)-v(xcore.x_n))/(v(tap_p)-v(tap_n))"
 LNA = "(v(out_p)-v(out_n))/(v(erxp)-v(erxn))"
 
 
+# the nodes that the sweeps read: with every node kept, the control language's loops over the sweeps
+# took as long as the analyses
+SAVE = "save out_p out_n tap_p tap_n xcore.x_p xcore.x_n erxp erxn\n"
+
+
 def ac_line():
     return "ac lin %d %g %g\n" % (BAND[2], BAND[0], BAND[1])
 
@@ -56,7 +61,7 @@ def simulate(env, name, cases, rx=(), off=False):
     for each, the LNA's too for the cases whose index is in rx, and with off the LNA's at code 0
     with the canceller disabled, last. Returns the frequencies, the three lists of sweeps (None
     where not run) and the disabled sweep."""
-    ctl = PIN_LEVEL
+    ctl = SAVE + PIN_LEVEL
     for k, (d, i, q) in enumerate(cases):
         ctl += pin_lines(d, i, q) + TAP_ONLY + ac_line()
         ctl += echo_sweep("g%d" % k, PATH) + echo_sweep("x%d" % k, DIVIDER)

@@ -56,6 +56,21 @@ class Tone(unittest.TestCase):
         self.assertAlmostEqual(abs(z), 0.12, delta=0.12e-3)
         self.assertAlmostEqual(math.degrees(cmath.phase(z)), -110.0, delta=0.1)
 
+    def test_window_between_points(self):
+        # a coarse, uneven grid whose points miss both edges of a 4-period window
+        f = 915e6
+        t = [0.0]
+        while t[-1] < 10 / f:
+            t.append(t[-1] + (1 / 40 if len(t) % 2 else 1 / 27) / f)
+        v = [0.2 * math.cos(2 * math.pi * f * x + 1.0) for x in t]
+        z = solsic_bench.tone(t, v, f, 2.013 / f, 6.013 / f)
+        self.assertAlmostEqual(abs(z), 0.2, delta=0.2 * 0.002)
+
+    def test_window_outside_run_fails(self):
+        t, v = self.wave(0.3, 0.0)
+        with self.assertRaises(SystemExit):
+            solsic_bench.tone(t, v, 915e6, t[0], t[-1] * 1.5)
+
     def test_too_few_points_fail(self):
         t, v = self.wave(0.3, 0.0, n=10)
         with self.assertRaises(SystemExit):

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import characterise  # noqa: E402
 import model_agree  # noqa: E402
 import model_sweep  # noqa: E402
+import pick  # noqa: E402
 from icarus import compile_model, gains, outputs, picks, ModelError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -210,6 +211,13 @@ class Sweep(unittest.TestCase):
         self.assertAlmostEqual(abs(e), 0.0894427, delta=1e-6)
         self.assertAlmostEqual(math.degrees(cmath.phase(e)), 90, delta=1e-9)
         self.assertEqual(t, 3 + 0j)
+
+    def test_bench_case(self):
+        # the cancel benches' case: -35 dBm is 15 dB under the sweep's -20 dBm amplitude
+        n, f, e, t = pick.case("c860", 860e6, 290, -35)
+        self.assertAlmostEqual(abs(e), 0.0894427 * 10 ** (-15 / 20), delta=1e-7)
+        self.assertAlmostEqual(math.degrees(cmath.phase(e)), -70, delta=1e-9)
+        self.assertEqual((n, f, t), ("c860", 860e6, 3 + 0j))
 
     def test_known_cancellation(self):
         self.assertAlmostEqual(model_sweep.cancellation(0.2, 0.002), 40.0, delta=1e-9)
