@@ -65,9 +65,6 @@ def main():
     predicted = None
     if a.pick == "model":
         d, i, q, tr.in_range, predicted = model_pick(env, a.freq, a.phase, a.power, name)
-        # an operating point at the code starts every later deck: from the one at code 0, each
-        # operating point there fell back to gmin stepping (ss_hot)
-        env.guess({"frf": a.freq, "sic": 1, "dstep": d, "icode": i, "qcode": q})
         tr.at_code(d, i, q)
     else:
         d, i, q = tr.run()

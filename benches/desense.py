@@ -29,7 +29,6 @@ def main():
     env.guess({"frf": F_C, "sic": 1})
     tr = Trim(env, F_C, PHASE, -25.0, "ds920")
     d, i, q, _, _ = model_pick(env, F_C, PHASE, -25.0, "ds920")
-    env.guess({"frf": F_C, "sic": 1, "dstep": d, "icode": i, "qcode": q})
     tr.calibrate(d)
     vtap = tr.tap_emf(d)
     phrx = tr.rx_phase(d)

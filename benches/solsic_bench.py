@@ -49,6 +49,7 @@ class Env:
         self._spiceinit()
         self.nodeset = ""
         self.guesses = 0
+        self.solver = "klu"
 
     def _spiceinit(self):
         """ngspice reads .spiceinit from its working folder: the kit's compiled models, one thread."""
@@ -76,8 +77,9 @@ class Env:
             (".param " + p) if p else "",
             extra,
             self.nodeset,
-            # the same options as the configuration's [spice] (gear, reltol, rshunt, klu: see there)
-            ".options method=gear reltol=1e-4 rshunt=1e12 klu",
+            # the same options as the configuration's [spice] (gear, reltol, rshunt, klu: see there),
+            # but for the solver that probe_solver may change
+            ".options method=gear reltol=1e-4 rshunt=1e12 " + self.solver,
             ".control",
             control,
             ".endc",
@@ -93,6 +95,20 @@ class Env:
         self.nodeset = ""
         self.run(name, self.deck("operating-point guess", params, "op\nprint all > %s.txt\n" % name, extra))
         self.nodeset = nodeset_lines(open(os.path.join(self.dir, name + ".txt")).read())
+
+    def probe_solver(self):
+        """One operating point from the nodesets under KLU. At some mismatch samples Newton does not
+        converge there under KLU, even from the same point, and every operating point falls back to
+        gmin stepping (about 25 s each), while the default solver converges at once: the run's later
+        decks then take the default solver."""
+        if not self.nodeset:
+            fail("probe_solver: no operating-point guess yet")
+        self.run("probe", self.deck("solver probe", {"sic": 1}, "op\n"))
+        log_text = open(os.path.join(self.dir, "probe.log"), errors="replace").read()
+        if re.search(r"gmin stepping", log_text, re.I):
+            self.solver = "sparse"
+            log("probe_solver: Newton failed under KLU from the nodesets; the default solver from here on")
+        return self.solver
 
     def run(self, name, text, timeout=1800):
         """Run one deck; return {key: [values]} from its RES lines."""
@@ -147,9 +163,10 @@ def pin_lines(d, i, q):
     return "".join("alter @%s[dc] = %d * vdd_level\n" % (name, b) for name, b in levels)
 
 
-# The code pins and the VM's own nodes move with the code; a nodeset left on them from another code
-# sends Newton back to gmin stepping.
-MOVES_WITH_CODE = re.compile(r"^(dstep\d|[iq]_sgn|[iq]_mag\d|sic_en)$|^xcore\.xvm\.")
+# The code pins, the VM's own nodes and the divider's switched nodes move with the code or the
+# step; a nodeset left on them from another code or step sends Newton back to gmin stepping (every
+# step of the characterisation at ss_hot while the divider's nodes were kept).
+MOVES_WITH_CODE = re.compile(r"^(dstep\d|[iq]_sgn|[iq]_mag\d|sic_en)$|^xcore\.x(vm|cdiv)\.")
 
 
 def nodeset_lines(printed):

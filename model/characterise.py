@@ -129,6 +129,7 @@ def write(path, freqs, p, corner):
 
 def characterise(env, path=None):
     """Simulates the fit cases at this corner and writes the model's parameter file; returns it."""
+    env.probe_solver()
     names = list(CODES)
     cases = [(0,) + CODES[k] for k in names] + [(s, 0, 0) for s in STEPS]
     rx = [names.index(k) for k in ("zero", "i_pos", "q_pos")]

@@ -265,14 +265,14 @@ class PinLevels(unittest.TestCase):
 class NodesetGuess(unittest.TestCase):
     PRINTED = "\n".join(["out_p = 5.9399045110e-01", "vvdd#branch = -2.1e-02",
                          "n.xcore.xm1.nsg13_lv_nmos#gp = 9.6e-01", "i_mag3 = 1.2",
-                         "xcore.xvm.xui1[0].sa1 = 3.86e-01"] +
+                         "xcore.xvm.xui1[0].sa1 = 3.86e-01", "xcore.xcdiv.xsw3.bot = 1.1e-01"] +
                         ["xcore.xbias.x1[0].n%d = -3.8624366886e-01" % k for k in range(10)])
 
     def test_nodes_only(self):
         lines = solsic_bench.nodeset_lines(self.PRINTED).splitlines()
         self.assertEqual(len(lines), 2)
         self.assertTrue(lines[0].startswith(".nodeset v(out_p)=0.59399 v(xcore.xbias.x1[0].n0)=-0.386244"))
-        for skipped in ("#", "i_mag3", "xvm"):
+        for skipped in ("#", "i_mag3", "xvm", "xcdiv"):
             self.assertNotIn(skipped, " ".join(lines))
 
     def test_garbled_value_fails(self):

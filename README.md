@@ -16,7 +16,7 @@ extraction in every row of `signoff/solsic.toml`; the other blocks are schematic
 cancels at every corner of the lock, and every locked row but the NF penalty is met. The error budget
 (`doc/error-budget.md`) is written and misses its target. The real-number model holds the LNA's gain
 and the canceller path with its code selection, agrees with the transistors at every corner, and
-its own sweep cancels 25 dB in every case; the cancel benches do not take their codes from it yet.
+picks the step and code of every cancellation figure. The datasheet is `doc/datasheet.md`.
 The planted faults (two in circuits, one of them caught by the model's agreement, and one in the
 layout) are caught.
 Everything open stands, with its figure and reason, in [`signoff/pending`](signoff/pending).
@@ -108,9 +108,11 @@ Figures of the same run that no row bounds, per corner tt / ss_cold / ss_hot / f
 | leak at code 0, transient against .ac at 915 MHz (`cancel_915.leak_ls_change_pct`) | -4.2 / -2.7 / -2.9 / -7.1 % |
 | idle currents from vdd / vddh (`startup.idd_idle_ma`, `iddh_idle_ma`) | 28.6 / 26.6 / 27.6 / 29.9 mA, 5.6 / 4.8 / 4.8 / 6.3 mA |
 
-The cancel rows take the best of the transient at the selected code and .ac at +-1 LSB on each axis;
-the `_transient` rows hold the transient part alone, read once the residue has stopped moving
-(less than 3% between the last two windows of six periods). Their transients step at 1/40 of a
+The model, characterised in each cancel and desense run at its own corner and sample, picks the
+step and code. The cancel rows take the best of the transient at that code and .ac at +-1 LSB on
+each axis; the `_transient` rows hold the transient part alone, read once the residue has stopped
+moving (less than 3% between the last two windows of four periods, after 16 periods or, once, 32;
+note `cancel-model-pick`). Their transients step at 1/40 of a
 carrier period, which reads the transient part low (note `cancel-transient-step`). The area counts
 the DC path's inductor (with its keep-out) outside the layout factor of 3 that the device area
 takes; the drawn array alone is 86,817 um2 (`vm.area_um2`).
@@ -154,9 +156,10 @@ Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 listed in `signoff/pending`.
 
 ```
-make          # netlists from the xschem sources, then the whole circuit at tt, 915 MHz: trim search, transient, cancellation
+make          # netlists from the xschem sources, then the whole circuit at tt, 915 MHz: model pick, transient, cancellation
 make test     # the tests of the measurement code and the model
 make model    # the canceller model compiled in Icarus
+make trim     # the three cancel benches at tt with the model's pick, then with the trim search that it replaced
 make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl, KLayout's Python adds the resistors' EXTBlock
 make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
@@ -194,6 +197,7 @@ one ngspice thread a run, so about its CPU time).
   array's DRC, LVS, extraction and its own row), the locked limits copy, `pending`
 - `model/` the real-number model, its Icarus runner and its characterisation
 - `tests/` tests of the measurement code and the model (`tests/cases/` their inputs)
-- `doc/design_review.rst` the review table; `doc/error-budget.md` the cancellation error budget;
+- `doc/datasheet.md` the datasheet, its plots and their generator `doc/plots.py`;
+  `doc/design_review.rst` the review table; `doc/error-budget.md` the cancellation error budget;
   `doc/notes/` each design failure met (seen, cause, fix)
 - `tests/faults/` the planted faults' patches (two in circuits, one in the layout)
