@@ -4,6 +4,7 @@
 #   make layout   the drawn vm (Magic, then the resistors' EXTBlock)
 #   make model    the canceller model compiled in Icarus
 #   make trim     the trim search beside the model's pick, the three cancel benches at tt
+#   make plots    the datasheet's plots from the last signoff run (LABEL names the run; matplotlib)
 #   make check    what CI runs: netlists and layout from source, tests, then signoff run on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -17,7 +18,7 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check main clean blocks test model trim
+.PHONY: all netlists check main clean blocks test model trim plots
 all: netlists main
 
 netlists: $(NETLISTS)
@@ -62,6 +63,11 @@ trim: netlists layout
 	    --pick trim >build/trim/$$bench.figures || exit 1; \
 	  echo "== $$bench, model's pick"; cat $$run/command.log | grep ' = '; \
 	  echo "== $$bench, trim search"; cat build/trim/$$bench.figures; done
+
+PLOT_PYTHON ?= python3
+LABEL       ?= this work tree
+plots:
+	$(PLOT_PYTHON) doc/plots.py build/signoff/solsic "$(LABEL)"
 
 clean:
 	rm -rf build spec

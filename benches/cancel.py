@@ -28,7 +28,9 @@ def transient(env, name, f, d, i, q, vtap, vrx, phrx):
                "echo \"RES done 1\"\n")
         params = {"frf": f, "sic": 1, "dstep": d, "icode": i, "qcode": q,
                   "vtap": vtap, "vrx": vrx, "phrx": phrx}
-        env.run(name, env.deck(name, params, ctl))
+        # KLU even where probe_solver chose the default solver: a transient's one operating point may
+        # fall back to gmin stepping, and its time steps take half the time under KLU
+        env.run(name, env.deck(name, params, ctl, solver="klu"))
         t, (op, on, tp) = read_wrdata(env.dir + "/" + data, 3)
         vo = [a - b for a, b in zip(op, on)]
         last = tone(t, vo, f, tstop - WINDOW * T, tstop)

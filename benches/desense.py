@@ -18,7 +18,8 @@ def run(env, name, d, i, q, vtap, vrx, phrx, vtone):
            "wrdata %s v(out_p) v(out_n) v(tap_p)\n" % data + "echo \"RES done 1\"\n")
     p = {"frf": F_C, "sic": 1, "dstep": d, "icode": i, "qcode": q, "vtap": vtap, "vrx": vrx,
          "phrx": phrx, "ftone": F_T, "vtone": vtone}
-    env.run(name, env.deck(name, p, ctl))
+    # KLU for the transient whatever the run's solver (cancel.py)
+    env.run(name, env.deck(name, p, ctl, solver="klu"))
     t, (op, on, tp) = read_wrdata(env.dir + "/" + data, 3)
     vo = [a - b for a, b in zip(op, on)]
     return tone(t, vo, F_T, t0, t1), tone(t, vo, F_C, t0, t1), tone(t, tp, F_C, t0, t1)

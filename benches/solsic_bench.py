@@ -64,8 +64,9 @@ class Env:
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("\n".join(lines) + "\n")
 
-    def deck(self, title, params, control, extra=""):
-        """A deck: corner header, cells, core, harness, parameter overrides, extra lines, control."""
+    def deck(self, title, params, control, extra="", solver=None):
+        """A deck: corner header, cells, core, harness, parameter overrides, extra lines, control;
+        solver in place of the run's own (probe_solver)."""
         p = " ".join("%s=%s" % (k, _fmt(v)) for k, v in params.items())
         harness = open(HARNESS).read().replace("design/offcore/", OFFCORE + "/")
         return "\n".join([
@@ -79,7 +80,7 @@ class Env:
             self.nodeset,
             # the same options as the configuration's [spice] (gear, reltol, rshunt, klu: see there),
             # but for the solver that probe_solver may change
-            ".options method=gear reltol=1e-4 rshunt=1e12 " + self.solver,
+            ".options method=gear reltol=1e-4 rshunt=1e12 " + (solver or self.solver),
             ".control",
             control,
             ".endc",

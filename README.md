@@ -50,7 +50,7 @@ Everything open stands, with its figure and reason, in [`signoff/pending`](signo
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit `0253109` (`signoff run signoff/solsic.toml`; the
+Figures from `.ci/run` on a clean clone at commit `a0f9c2d` (`signoff run signoff/solsic.toml`; the
 vector modulator from its extraction, capacitance only, every other block from its schematic;
 corners tt, ss_cold, ss_hot, ff_cold of the lock; five fixed-seed mismatch samples at tt for
 `cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses listed in `signoff/pending`; both
@@ -60,9 +60,9 @@ for a minimum and the greatest for a maximum. Rows marked "(project)" are the pr
 
 | row | figure | limit | tt | worst corner | state |
 |---|---|---|---|---|---|
-| cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 36.93 | 36.93 (tt) | met |
+| cancel_860 | `cancel_860.cancel_db` | >= 25 dB | 36.87 | 36.87 (tt) | met |
 | cancel_915 | `cancel_915.cancel_db` | >= 25 dB | 36.20 | 35.16 (ss_cold) | met |
-| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 39.09 | 36.65 (ff_cold) | met |
+| cancel_960 | `cancel_960.cancel_db` | >= 25 dB | 39.09 | 36.64 (ff_cold) | met |
 | cancel_915_typical | `cancel_915.cancel_db` | >= 25 dB | 36.20 | | met |
 | cancel_915_mismatch | `cancel_915.cancel_db` | >= 25 dB | | 35.07 (tt sample 5) | met |
 | model_sweep | `model_sweep.min_cancel_db` | >= 25 dB | 38.12 | 37.32 (ss_cold) | met |
@@ -70,7 +70,7 @@ for a minimum and the greatest for a maximum. Rows marked "(project)" are the pr
 | lna_stability | `lna_stb.phase_margin_deg` | >= 45 deg | 70.26 | 59.90 (ff_cold) | met |
 | startup | `startup.max_error_mv` | <= 20 mV | 11.58 | 13.19 (ss_hot) | met |
 | nf_penalty | `noise.nf_penalty_db` | <= 2 dB | 2.453 | 2.732 (ss_cold) | missed (pending) |
-| desense | `desense.desense_db` | <= 1 dB | 0.087 | 0.087 (tt) | met |
+| desense | `desense.desense_db` | <= 1 dB | 0.089 | 0.089 (tt) | met |
 | ratings_lv | `ratings.lv_peak_v` | <= 1.5 V | 1.206 | 1.327 (ff_cold) | met |
 | ratings_hv | `ratings.hv_peak_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
 | power | `power.total_mw` | <= 60 mW | 52.90 | | met |
@@ -84,9 +84,9 @@ for a minimum and the greatest for a maximum. Rows marked "(project)" are the pr
 | vm_twofold (project) | `vm_range.twofold_ratio` | >= 1 | 1.268 | 1.091 (ss_cold) | met |
 | vm_margins (project) | `vm_margins.vm_margin_least_mv` | >= 50 mV | 86.7 | 54.5 (ss_hot) | met |
 | path_large_signal (project) | `path_gain.path_ls_error_pct` | <= 1 % | 1.23 | 1.47 (ff_cold) | missed (pending) |
-| cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 36.93 | 31.90 (ff_cold) | met |
-| cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 33.62 | 30.66 (ss_hot) | met |
-| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 33.80 | 33.80 (tt) | met |
+| cancel_860_transient (project) | `cancel_860.cancel_tran_db` | >= 25 dB | 36.87 | 30.34 (ss_cold) | met |
+| cancel_915_transient (project) | `cancel_915.cancel_tran_db` | >= 25 dB | 33.74 | 30.70 (ss_hot) | met |
+| cancel_960_transient (project) | `cancel_960.cancel_tran_db` | >= 25 dB | 33.85 | 33.85 (tt) | met |
 | powerup_ratings_lv (project) | `powerup.powerup_lv_max_v` | <= 1.5 V | 1.462 | 1.556 (ss_cold) | missed (pending) |
 | powerup_ratings_hv (project) | `powerup.powerup_hv_max_v` | <= 3.6 V | 3.3 | 3.6 (ff_cold) | met |
 | vm_fullscale (`vm.toml`) | `vm_fullscale.fullscale_ma` | 1.5-2.2 mA | 1.757 | 1.934 (ff_cold) | met |
@@ -105,7 +105,7 @@ Figures of the same run that no row bounds, per corner tt / ss_cold / ss_hot / f
 | VM gate load from code 0 to full (`vm_range.gate_load_pct`, `_deg`) | 3.1 / 3.3 / 3.3 / 2.9 %, 0.05 / 0.13 / 0.10 / 0.02 deg |
 | VM pair / tail margin at code 0 and full code (`vm_margins`) | pair 86.7 / 159.0 / 124.6 / 75.7 mV and 109.6 / 176.7 / 150.5 / 94.4 mV, tail 184.2 / 227.1 / 144.5 / 206.5 mV and 102.1 / 152.4 / 54.5 / 130.2 mV |
 | path gain at the full tap against .ac, full code, step 0 (`path_gain.path_ls_change_pct`, `_phase_deg`) | -1.23 / -1.18 / -1.17 / -1.45 %, -0.04 / -0.15 / -0.20 / 0.13 deg |
-| leak at code 0, transient against .ac at 915 MHz (`cancel_915.leak_ls_change_pct`) | -4.2 / -2.7 / -2.9 / -7.1 % |
+| leak at code 0, transient against .ac at 915 MHz (`cancel_915.leak_ls_change_pct`) | -3.7 / -2.1 / -2.4 / -5.9 % |
 | idle currents from vdd / vddh (`startup.idd_idle_ma`, `iddh_idle_ma`) | 28.6 / 26.6 / 27.6 / 29.9 mA, 5.6 / 4.8 / 4.8 / 6.3 mA |
 
 The model, characterised in each cancel and desense run at its own corner and sample, picks the
@@ -143,7 +143,9 @@ large-signal change are not in it yet.
 The bench `model_agree` characterises at its corner, runs .ac at twelve codes that the fit does not
 use (steps 0 to 31, all four quadrants) and compares the model at 860, 915 and 960 MHz. The bench
 `model_sweep` characterises at its corner and lets the model pick the step and code for each of the
-96 cases of the Definitions. `make model` builds `build/model/solsic_model.vvp`, which `vvp -n
+96 cases of the Definitions. The cancel and desense benches characterise in their own runs and take
+the model's step and code; at tt it picked the trim search's own step and code for all three cancel
+benches (`make trim`, note `cancel-model-pick`). `make model` builds `build/model/solsic_model.vvp`, which `vvp -n
 build/model/solsic_model.vvp +params=FILE +cases=FILE` runs on a list of cases (the kinds of line are
 in `model/solsic_model_run.sv`).
 
@@ -160,31 +162,36 @@ make          # netlists from the xschem sources, then the whole circuit at tt, 
 make test     # the tests of the measurement code and the model
 make model    # the canceller model compiled in Icarus
 make trim     # the three cancel benches at tt with the model's pick, then with the trim search that it replaced
+make plots    # the datasheet's plots from the last signoff run (matplotlib; LABEL names the run)
 make layout   # the drawn vm: Magic draws build/layout/vm.gds from layout/vm.tcl, KLayout's Python adds the resistors' EXTBlock
 make check    # what CI runs (.ci/run): netlists, layout, tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` took 61 minutes on 8 cores and 428 CPU-minutes (`.ci/run` on a clean clone at commit
-`0253109`, 3636 s, user time from `time`, nothing else running). Every deck but `noise` solves with
-KLU, which took the CPU time of the same benches from about 780 minutes to 360 (clean-clone run at
-`599199e`); the model's two benches and its fault added the rest. CI must stay within 200
-CPU-minutes, with no bench run over 8 minutes, so that it lands in 120 minutes on a 2-core machine.
-The table gives each bench's minutes from its run folders (first deck written to last log closed,
-one ngspice thread a run, so about its CPU time).
+`make check` took 43 minutes on 8 cores and 281 CPU-minutes (`.ci/run` on a clean clone at commit
+`a0f9c2d`, 2590 s, user time from `time`, one other simulation beside it for its first minutes),
+against 428 at `0253109` with the trim search. CI must stay within 200 CPU-minutes, with no bench run
+over 8 minutes, so that it lands in 120 minutes on a 2-core machine; it does not yet
+(`signoff/pending`, `ci-time`). The table gives each bench's minutes from its run folders (first deck
+written to last log closed, one ngspice thread a run, so about its CPU time).
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| cancel_915 | 9 (4 corners, 5 samples) | 111.4 | 18.5 (tt sample 4) |
-| cancel_960 | 4 | 43.1 | 16.5 (ss_hot) |
-| cancel_860 | 4 | 41.9 | 11.4 (ff_cold) |
-| desense | 4 | 39.4 | 10.4 (ff_cold) |
-| model_agree | 4, and 4 more for the model's planted fault | 30.0 and about 30 | 8.0 (ss_cold) |
-| powerup | 4 | 29.9 | 7.7 (tt) |
-| model_sweep | 4 | 19.4 | 5.5 (ff_cold) |
-| lna_stb | 4, and 4 more for the planted loop fault | 16.2 and about 16 | 4.4 (ss_cold) |
-| path_gain | 4 | 15.5 | 4.1 (ss_hot) |
-| ratings | 4 | 15.4 | 3.9 (ss_cold) |
-| lna_ac, startup, noise, vm_range, vm_margins, power | 4 each (power 1) | 6.8, 5.9, 5.1, 4.7, 4.2, 1.8 | 1.9 (lna_ac, ss_cold) |
+| cancel_915 | 9 (4 corners, 5 samples) | 59.3 | 9.7 (tt sample 4) |
+| powerup | 4 | 32.3 | 8.4 (tt) |
+| desense | 4 | 30.4 | 8.3 (ff_cold) |
+| cancel_960 | 4 | 24.0 | 6.6 (ff_cold) |
+| cancel_860 | 4 | 23.9 | 7.5 (tt) |
+| model_agree | 4, and 4 more for the model's planted fault | 14.7 and 13.8 | 6.2 (ff_cold) |
+| path_gain | 4 | 16.8 | 4.4 (tt) |
+| ratings | 4 | 14.0 | 4.0 (ff_cold) |
+| lna_stb | 4, and 4 more for the planted loop fault | 9.2 and 8.8 | 4.0 (ss_cold) |
+| model_sweep | 4 | 7.6 | 2.6 (ff_cold) |
+| startup, lna_ac, vm_range, noise, vm_margins, power | 4 each (power 1) | 6.7, 5.9, 5.3, 5.0, 4.3, 1.8 | 1.9 (startup, ss_cold) |
+
+The cancel and desense runs characterise the model (about 2 minutes), run one deck of .ac points at
+the code and two transients of 16 carrier periods, twice as long once where the residue still moves
+(8 of the 17 cancel runs, note `cancel-model-pick`). At three mismatch samples Newton fails under
+KLU and those runs take the default solver (note `klu-newton-mismatch`).
 
 ## Layout of the repository
 

@@ -45,3 +45,13 @@ simulations at once):
 **Open.** The drift at ss_hot is read at whatever period the 3% criterion stops, so the transient
 part there reads up to about 0.7 dB higher than after 72 periods. The plan asks the bias time
 constants that the carrier sees to settle to 0.1% before a bench measures.
+
+**The trim search beside the model.** `make trim` on a copy of the work tree at `0e743d1` (tt,
+extracted vm) ran each cancel bench with the model's pick and then with the trim search on the same
+header and netlist:
+
+| bench | model: step, code | trim: step, code | cancel_db, model / trim | cancel_tran_db, model / trim | .ac batches, model / trim |
+|---|---|---|---|---|---|
+| cancel_860 | 1, -29, -51 | 1, -29, -51 | 36.875 / 36.875 | 36.875 / 36.875 | 1 / 11 |
+| cancel_915 | 1, 59, -13 | 1, 59, -13 | 36.203 / 36.202 | 33.741 / 33.741 | 1 / 11 |
+| cancel_960 | 1, -23, 54 | 1, -23, 54 | 39.095 / 39.095 | 33.854 / 33.854 | 1 / 12 |

@@ -15,5 +15,7 @@ under KLU at these draws; the default solver's pivoting gets through. Under KLU 
 and transients are otherwise about twice as fast (the characterisation at tt: 95 s against 185 s).
 
 **Fix.** `Env.probe_solver`, called by the characterisation once the bench's guess is known: one
-operating point from the nodesets under KLU, and the default solver for the run's later decks if
-it fell back. It costs about 10 s a run where KLU converges.
+operating point from the nodesets under KLU, and the default solver for the run's later decks of
+operating points if it fell back. It costs about 10 s a run where KLU converges. The cancel and
+desense transients keep KLU: their one operating point may fall back, but their time steps take
+half the time (at seed 2 the doubled transient under the default solver took 197 s).
