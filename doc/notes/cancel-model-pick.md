@@ -32,8 +32,9 @@ twice as long once when the residue still moves by more than 3%. The tone's wind
 segments at its edges, which the shorter windows need (a window that dropped them read up to a
 time step's share low). The trim search stays as `make trim`.
 
-Single `signoff sim` runs of this change (copies of the work tree over `0253109`, three or four
-simulations at once):
+Single `signoff sim` runs of the first cut of this change, which still took a second operating point
+at the code and kept the divider's nodes in the nodesets (copies of the work tree over `0253109`,
+three or four simulations at once):
 
 | bench, corner | step, code (model) | cancel_db | cancel_tran_db | run time (s) |
 |---|---|---|---|---|
