@@ -56,6 +56,18 @@ def columns(path, n):
     return x, ys
 
 
+def label_axes(axes, xlabel="frequency (MHz)"):
+    for ax in axes:
+        ax.set_xlabel(xlabel, fontsize=8)
+        ax.grid(alpha=0.3)
+
+
+def finish(fig, title, name, size=9):
+    fig.suptitle(title, fontsize=size)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, name), dpi=90)
+
+
 def cancel_sweep(run, label):
     fig, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
     for ax, f in zip(axes, (860, 915, 960)):
@@ -76,9 +88,7 @@ def cancel_sweep(run, label):
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("cancellation (dB)", fontsize=8)
     axes[0].legend(fontsize=7, title="dashed: the 25 dB row", title_fontsize=7)
-    fig.suptitle("Model sweep at tt, the model's own pick (%s)" % label, fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "cancel_sweep.png"), dpi=90)
+    finish(fig, "Model sweep at tt, the model's own pick (%s)" % label, "cancel_sweep.png")
 
 
 def lna_band(run, label):
@@ -94,13 +104,9 @@ def lna_band(run, label):
         s.plot(mhz, sf, color=line.get_color(), ls="--")
     g.set_ylabel("LNA gain (dB)", fontsize=8)
     s.set_ylabel("S11 (dB)", fontsize=8)
-    for ax in (g, s):
-        ax.set_xlabel("frequency (MHz)", fontsize=8)
-        ax.grid(alpha=0.3)
+    label_axes((g, s))
     g.legend(fontsize=7, title="solid: disabled, dashed: full code", title_fontsize=7)
-    fig.suptitle("LNA gain and input match, lna_ac, extracted vm (%s)" % label, fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "lna_band.png"), dpi=90)
+    finish(fig, "LNA gain and input match, lna_ac, extracted vm (%s)" % label, "lna_band.png")
 
 
 def noise(run, label):
@@ -114,13 +120,10 @@ def noise(run, label):
             fail("noise at %s: no %s" % (c, e))
         line, = ax.plot((860, 915, 960), nf, marker="o", label=c)
         ax.plot((860, 915, 960), [a + b for a, b in zip(nf, pen)], marker="s", ls="--", color=line.get_color())
-    ax.set_xlabel("frequency (MHz)", fontsize=8)
     ax.set_ylabel("NF (dB)", fontsize=8)
-    ax.grid(alpha=0.3)
+    label_axes((ax,))
     ax.legend(fontsize=7, title="solid: disabled, dashed: enabled", title_fontsize=7)
-    ax.set_title("NF at the RX port, noise, extracted vm (%s)" % label, fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "noise.png"), dpi=90)
+    finish(fig, "NF at the RX port, noise, extracted vm (%s)" % label, "noise.png", size=8)
 
 
 def model_agree(run, label):
@@ -140,12 +143,9 @@ def model_agree(run, label):
     for ax, lim in ((g, 0.05), (p, 0.3)):
         ax.axhline(lim, color="k", lw=0.8, ls="--")
         ax.axhline(-lim, color="k", lw=0.8, ls="--")
-        ax.set_xlabel("hold-out case (12 codes at 860, 915, 960 MHz)", fontsize=8)
-        ax.grid(alpha=0.3)
+    label_axes((g, p), "hold-out case (12 codes at 860, 915, 960 MHz)")
     g.legend(fontsize=7, title="dashed: the model's target", title_fontsize=7)
-    fig.suptitle("Model against transistor .ac, model_agree, extracted vm (%s)" % label, fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "model_agree.png"), dpi=90)
+    finish(fig, "Model against transistor .ac, model_agree, extracted vm (%s)" % label, "model_agree.png")
 
 
 def main():
