@@ -6,20 +6,24 @@ from solsic_bench import Env, figure, log, fail, read_wrdata, tone, db, rx_emf_p
 from trim import Trim
 from pick import model_pick
 
-# Periods of the transient; its residue is read over the last WINDOW periods and must have stopped
-# moving against the WINDOW before (SETTLED, relative), else the run is made twice as long, once.
-# The residue settles within about five periods of the tap's start at every corner; a slow drift
-# of a few percent over tens of periods remains at ss_hot, which the doubled run reads.
-PERIODS = 16
-WINDOW = 4
+# Periods of the transients (reference at code 0, then at the selected code) and of their reading
+# windows; the output is read over the last window and must have stopped moving against the window
+# before (SETTLED, relative), else the run is made twice as long, once. At code 0 the output is
+# within 0.3% of its 16-period value after 8 periods at every corner (run at a0f9c2d). At the code,
+# the residue drifts for tens of periods while the RX port's DC block recharges through the LNA's
+# feedback resistor; the doubled run reads it there.
+REF = (8, 3)
+SEL = (16, 4)
 SETTLED = 0.03
 
 
-def transient(env, name, f, d, i, q, vtap, vrx, phrx):
+def transient(env, name, f, d, i, q, vtap, vrx, phrx, length):
     """Output and tap pin phasors over the last window, and the output's relative change from the
-    window before; a run that has not settled is repeated twice as long, once."""
+    window before; a run that has not settled is repeated twice as long, once. length is the
+    periods of the run and of its window."""
     T = 1.0 / f
-    for periods in (PERIODS, 2 * PERIODS):
+    first, window = length
+    for periods in (first, 2 * first):
         tstop = periods * T
         data = name + ".txt"
         ctl = ("save out_p out_n tap_p\n"
@@ -33,14 +37,14 @@ def transient(env, name, f, d, i, q, vtap, vrx, phrx):
         env.run(name, env.deck(name, params, ctl, solver="klu"))
         t, (op, on, tp) = read_wrdata(env.dir + "/" + data, 3)
         vo = [a - b for a, b in zip(op, on)]
-        last = tone(t, vo, f, tstop - WINDOW * T, tstop)
-        before = tone(t, vo, f, tstop - 2 * WINDOW * T, tstop - WINDOW * T)
+        last = tone(t, vo, f, tstop - window * T, tstop)
+        before = tone(t, vo, f, tstop - 2 * window * T, tstop - window * T)
         moved = abs(last - before) / abs(last)
         log("%s: %d periods, output moved %.2f%% over the last window" % (name, periods, 100 * moved))
         if moved <= SETTLED:
-            return last, tone(t, tp, f, tstop - WINDOW * T, tstop), moved
+            return last, tone(t, tp, f, tstop - window * T, tstop), moved
     fail("%s: the output still moved %.1f%% between the last two windows of %d periods"
-         % (name, 100 * moved, WINDOW))
+         % (name, 100 * moved, window))
 
 
 def leak_change(leak_ac, leak_tran):
@@ -79,8 +83,8 @@ def main():
     vtap = tr.tap_emf(d)
     phrx = tr.rx_phase(d)
     vrx = rx_emf_peak_per_side(a.power)
-    ref_o, ref_pin, ref_moved = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx)
-    sel_o, sel_pin, sel_moved = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx)
+    ref_o, ref_pin, ref_moved = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx, REF)
+    sel_o, sel_pin, sel_moved = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx, SEL)
     tran_db = db(abs(ref_o)) - db(abs(sel_o))
 
     # the canceller path's own large-signal error is not separable here: out swings fully at code 0

@@ -3,6 +3,7 @@ import cmath
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -50,6 +51,7 @@ class Env:
         self.nodeset = ""
         self.guesses = 0
         self.solver = "klu"
+        self.cpu = 0.0
 
     def _spiceinit(self):
         """ngspice reads .spiceinit from its working folder: the kit's compiled models, one thread."""
@@ -117,12 +119,15 @@ class Env:
         lg = os.path.join(self.dir, name + ".log")
         with open(sp, "w") as f:
             f.write(text)
+        before = _child_cpu()
         try:
             r = subprocess.run(["ngspice", "-b", name + ".sp", "-o", name + ".log"], cwd=self.dir,
                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                                stderr=subprocess.PIPE, timeout=timeout)
         except subprocess.TimeoutExpired:
             fail("%s: ngspice timed out after %d s" % (name, timeout))
+        self.cpu += _child_cpu() - before
+        log("%s: %.1f s of CPU, %.1f s in this run's decks" % (name, _child_cpu() - before, self.cpu))
         out = open(lg, errors="replace").read() if os.path.exists(lg) else ""
         bad = [l for l in out.splitlines() if _is_error(l)]
         if r.returncode != 0 or bad:
@@ -140,6 +145,12 @@ class Env:
                     fail("%s: result %s is %s" % (name, m.group(1), m.group(2)))
                 res.setdefault(m.group(1), []).append(v)
         return res
+
+
+def _child_cpu():
+    """User and system seconds of the finished child processes."""
+    u = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return u.ru_utime + u.ru_stime
 
 
 def bits(code, n):
