@@ -7,20 +7,45 @@ from trim import Trim
 from pick import model_pick
 
 # Periods of the transients (reference at code 0, then at the selected code) and of their reading
-# windows; the output is read over the last window and must have stopped moving against the window
-# before (SETTLED, relative), else the run is made twice as long, once. At code 0 the output is
-# within 0.3% of its 16-period value after 8 periods at every corner (run at a0f9c2d). At the code,
-# the residue drifts for tens of periods while the RX port's DC block recharges through the LNA's
-# feedback resistor; the doubled run reads it there.
+# windows. The output is read over the last window and must have stopped moving against the window
+# before, else the run is made twice as long, once: by SETTLED of itself, or at the code by
+# SETTLED_CARRIER of the reference's output. At code 0 the output is within 0.3% of its 16-period
+# value after 8 periods at every corner (run at a0f9c2d). At the code, the residue drifts for tens of
+# periods while the RX port's DC block recharges through the LNA's feedback resistor, by about 0.1
+# mV over four periods against a 200 mV carrier whatever the code: a deep null can't settle to 3% of
+# itself, so the carrier bounds it there, and the larger residue of the two windows counts.
 REF = (8, 3)
 SEL = (16, 4)
 SETTLED = 0.03
+SETTLED_CARRIER = 0.001
 
 
-def transient(env, name, f, d, i, q, vtap, vrx, phrx, length):
-    """Output and tap pin phasors over the last window, and the output's relative change from the
-    window before; a run that has not settled is repeated twice as long, once. length is the
-    periods of the run and of its window."""
+def settled(last, before, carrier=None):
+    """Whether the output stopped moving between two windows, and its move relative to itself and
+    to the carrier (None without one)."""
+    if not abs(last) > 0 or (carrier is not None and not abs(carrier) > 0):
+        fail("settling: a zero phasor")
+    step = abs(last - before)
+    own = step / abs(last)
+    of_carrier = None if carrier is None else step / abs(carrier)
+    ok = own <= SETTLED or (of_carrier is not None and of_carrier <= SETTLED_CARRIER)
+    return ok, own, of_carrier
+
+
+def larger(a, b):
+    """The phasor of the larger magnitude (the residue that counts)."""
+    return a if abs(a) >= abs(b) else b
+
+
+def smaller(a, b):
+    """The phasor of the smaller magnitude (the reference that counts)."""
+    return a if abs(a) <= abs(b) else b
+
+
+def transient(env, name, f, d, i, q, vtap, vrx, phrx, length, carrier=None):
+    """Output phasors over the last window and the one before, the tap pin's over the last, and the
+    output's move relative to the carrier (to itself without one); a run that has not settled is
+    repeated twice as long, once. length is the periods of the run and of its window."""
     T = 1.0 / f
     first, window = length
     for periods in (first, 2 * first):
@@ -39,12 +64,13 @@ def transient(env, name, f, d, i, q, vtap, vrx, phrx, length):
         vo = [a - b for a, b in zip(op, on)]
         last = tone(t, vo, f, tstop - window * T, tstop)
         before = tone(t, vo, f, tstop - 2 * window * T, tstop - window * T)
-        moved = abs(last - before) / abs(last)
-        log("%s: %d periods, output moved %.2f%% over the last window" % (name, periods, 100 * moved))
-        if moved <= SETTLED:
-            return last, tone(t, tp, f, tstop - window * T, tstop), moved
+        ok, own, of_carrier = settled(last, before, carrier)
+        log("%s: %d periods, output moved %.2f%% over the last window%s" % (
+            name, periods, 100 * own, "" if of_carrier is None else ", %.3f%% of the carrier" % (100 * of_carrier)))
+        if ok:
+            return last, before, tone(t, tp, f, tstop - window * T, tstop), own if of_carrier is None else of_carrier
     fail("%s: the output still moved %.1f%% between the last two windows of %d periods"
-         % (name, 100 * moved, window))
+         % (name, 100 * own, window))
 
 
 def leak_change(leak_ac, leak_tran):
@@ -83,8 +109,12 @@ def main():
     vtap = tr.tap_emf(d)
     phrx = tr.rx_phase(d)
     vrx = rx_emf_peak_per_side(a.power)
-    ref_o, ref_pin, ref_moved = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx, REF)
-    sel_o, sel_pin, sel_moved = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx, SEL)
+    # of each transient's last two windows, the reading that gives the lesser cancellation
+    last, before, ref_pin, ref_moved = transient(env, name + "_tran_ref", a.freq, d, 0, 0, vtap, vrx, phrx, REF)
+    ref_o = smaller(last, before)
+    last, before, sel_pin, sel_moved = transient(env, name + "_tran_sel", a.freq, d, i, q, vtap, vrx, phrx,
+                                                 SEL, carrier=ref_o)
+    sel_o = larger(last, before)
     tran_db = db(abs(ref_o)) - db(abs(sel_o))
 
     # the canceller path's own large-signal error is not separable here: out swings fully at code 0
@@ -102,7 +132,8 @@ def main():
     figure("tap_pin_v", abs(sel_pin))
     figure("ref_out_mv", 1e3 * abs(ref_o))
     figure("ac_batches", tr.batches)
-    figure("tran_moved_pct", 100 * max(ref_moved, sel_moved))
+    figure("tran_ref_moved_pct", 100 * ref_moved)
+    figure("tran_sel_moved_carrier_pct", 100 * sel_moved)
     figure("leak_ls_change_pct", leak_ls)
     if predicted is not None:
         figure("model_cancel_db", predicted)

@@ -10,8 +10,10 @@ F = 915e6
 
 # Periods of the transient; the gains are read over the last WINDOW periods and must have stopped
 # moving against the WINDOW before (SETTLED, relative), else the run is made twice as long, once.
-PERIODS = 16
-WINDOW = 4
+# Ten periods read over three give the gain within 0.01% of sixteen read over four at every corner
+# (clean-clone run at 9e00c4e).
+PERIODS = 10
+WINDOW = 3
 SETTLED = 0.001
 
 # Gear's second order misreads a capacitor's current at the carrier by (w h)^2 / 3, 0.8% at the

@@ -49,6 +49,7 @@ class Env:
         os.makedirs(self.dir, exist_ok=True)
         self._spiceinit()
         self.nodeset = ""
+        self.guessed = {}
         self.guesses = 0
         self.solver = "klu"
         self.cpu = 0.0
@@ -66,20 +67,21 @@ class Env:
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("\n".join(lines) + "\n")
 
-    def deck(self, title, params, control, extra="", solver=None):
+    def deck(self, title, params, control, extra="", solver=None, harness=HARNESS):
         """A deck: corner header, cells, core, harness, parameter overrides, extra lines, control;
         solver in place of the run's own (probe_solver)."""
         p = " ".join("%s=%s" % (k, _fmt(v)) for k, v in params.items())
-        harness = open(HARNESS).read().replace("design/offcore/", OFFCORE + "/")
+        surroundings = open(harness).read().replace("design/offcore/", OFFCORE + "/")
         return "\n".join([
             "* " + title,
             ".include " + self.header,
             ".include " + self.netlist,
             ".include " + CORE,
-            harness,
+            surroundings,
             (".param " + p) if p else "",
             extra,
-            self.nodeset,
+            # the whole core's operating point: no use to another harness's circuit
+            self.nodeset if harness == HARNESS else "",
             # the same options as the configuration's [spice] (gear, reltol, rshunt, klu: see there),
             # but for the solver that probe_solver may change
             ".options method=gear reltol=1e-4 rshunt=1e12 " + (solver or self.solver),
@@ -97,7 +99,9 @@ class Env:
         name = "guess%d" % self.guesses
         self.nodeset = ""
         self.run(name, self.deck("operating-point guess", params, "op\nprint all > %s.txt\n" % name, extra))
-        self.nodeset = nodeset_lines(open(os.path.join(self.dir, name + ".txt")).read())
+        printed = open(os.path.join(self.dir, name + ".txt")).read()
+        self.nodeset = nodeset_lines(printed)
+        self.guessed = node_voltages(printed)
 
     def probe_solver(self):
         """One operating point from the nodesets under KLU. At some mismatch samples Newton does not
@@ -181,16 +185,15 @@ def pin_lines(d, i, q):
 MOVES_WITH_CODE = re.compile(r"^(dstep\d|[iq]_sgn|[iq]_mag\d|sic_en)$|^xcore\.x(vm|cdiv)\.")
 
 
-def nodeset_lines(printed):
-    """.nodeset lines from ngspice's 'print all' of an operating point: node voltages only, and
-    none that moves with the code."""
-    pairs = []
+def node_voltages(printed):
+    """{node: volts} from ngspice's 'print all' of an operating point, node voltages only."""
+    got = {}
     for line in printed.splitlines():
         m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
         if not m:
             continue
         node, value = m.groups()
-        if "#" in node or "(" in node or node.startswith("@") or MOVES_WITH_CODE.match(node):
+        if "#" in node or "(" in node or node.startswith("@"):
             continue
         try:
             v = float(value)
@@ -198,7 +201,15 @@ def nodeset_lines(printed):
             fail("operating-point guess: unparsed value %r" % line)
         if math.isnan(v) or math.isinf(v):
             fail("operating-point guess: %s is %s" % (node, value))
-        pairs.append("v(%s)=%.6g" % (node, v))
+        got[node] = v
+    return got
+
+
+def nodeset_lines(printed):
+    """.nodeset lines from ngspice's 'print all' of an operating point: node voltages only, and
+    none that moves with the code."""
+    pairs = ["v(%s)=%.6g" % (n, v) for n, v in node_voltages(printed).items()
+             if not MOVES_WITH_CODE.match(n)]
     if len(pairs) < 10:
         fail("operating-point guess: %d node voltages read" % len(pairs))
     return "\n".join(".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))

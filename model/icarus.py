@@ -76,3 +76,9 @@ def picks(vvp, params, cases, folder):
     out = _run(vvp, params, lines, folder)
     return _collect(out, PICK, [c[0] for c in cases],
                     lambda v: (int(v[0]), int(v[1]), int(v[2]), int(v[3]), float(v[4]), float(v[5])))
+
+
+def noise_figures(vvp, params, cases, folder):
+    """The LNA's noise figure (dB) per case: cases is a list of (name, freq); returns {name: dB}."""
+    out = _run(vvp, params, ["nf %s %.6e" % c for c in cases], folder)
+    return _collect(out, RES, [c[0] for c in cases], lambda v: float(v[0]))

@@ -4,19 +4,20 @@
 // line "out NAME FREQ SIC_EN DSTEP ICODE QCODE ERE EIM TRE TIM" (RX EMF and tap pin phasors,
 // differential) prints "RES NAME RE IM", the output phasor. A line "pick NAME FREQ ERE EIM TRE TIM"
 // prints "PICK NAME DSTEP ICODE QCODE IN_RANGE OUT0 OUT": the model's code selection and the
-// output's magnitude at code 0 and at the selected code, both at the selected step.
+// output's magnitude at code 0 and at the selected code, both at the selected step. A line "nf NAME
+// FREQ" prints "RES NAME NF 0", the LNA's noise figure (dB).
 `timescale 1ns / 1ps
 
 module solsic_model_run;
 
-  real        freq, rx_re, rx_im, tap_re, tap_im, out_re, out_im;
+  real        freq, rx_re, rx_im, tap_re, tap_im, out_re, out_im, nf_db;
   logic       sic_en, i_sgn, q_sgn;
   logic [4:0] dstep;
   logic [5:0] i_mag, q_mag;
 
   solsic_model model (.freq(freq), .sic_en(sic_en), .dstep(dstep), .i_sgn(i_sgn), .q_sgn(q_sgn),
                       .i_mag(i_mag), .q_mag(q_mag), .rx_re(rx_re), .rx_im(rx_im), .tap_re(tap_re),
-                      .tap_im(tap_im), .out_re(out_re), .out_im(out_im));
+                      .tap_im(tap_im), .out_re(out_re), .out_im(out_im), .nf_db(nf_db));
 
   // drive the pins with a signed code and read the output
   task automatic apply(input real f, input int d, i, q, output real o_re, o_im);
@@ -54,12 +55,8 @@ module solsic_model_run;
         if (got != 6) $fatal(1, "solsic_model_run: unreadable case: %s", line);
         if (d < 0 || d > 31 || i < -63 || i > 63 || q < -63 || q > 63)
           $fatal(1, "solsic_model_run: case out of range: %s", line);
-        // unit tap, quiet RX port: the output is the path gain
-        rx_re = 0.0;
-        rx_im = 0.0;
-        tap_re = 1.0;
-        tap_im = 0.0;
-        apply(f, d, i, q, o_re, o_im);
+        // the small-signal path gain, without the large-signal term that the ports apply
+        model.gain_at(f, d, i, q, o_re, o_im);
         $display("RES %s %.12e %.12e", name, o_re, o_im);
       end else if (kind == "out") begin
         got = $sscanf(line, "%s %s %g %d %d %d %d %g %g %g %g", kind, name, f, en, d, i, q, a, b, c, e);
@@ -86,6 +83,9 @@ module solsic_model_run;
         apply(f, d, i, q, o_re, o_im);
         $display("PICK %s %0d %0d %0d %0d %.12e %.12e", name, d, i, q, in_range,
                  $sqrt(z_re ** 2 + z_im ** 2), $sqrt(o_re ** 2 + o_im ** 2));
+      end else if (kind == "nf") begin
+        apply(f, 0, 0, 0, o_re, o_im);
+        $display("RES %s %.12e 0", name, nf_db);
       end else
         $fatal(1, "solsic_model_run: unknown case kind %s", kind);
       count++;

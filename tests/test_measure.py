@@ -176,6 +176,37 @@ class LeakChange(unittest.TestCase):
             cancel.leak_change(0.2, float("nan"))
 
 
+class Settling(unittest.TestCase):
+    def test_own_move(self):
+        # 2% of itself settles, 4% does not without a carrier
+        ok, own, carrier = cancel.settled(1.0 + 0j, 0.98 + 0j)
+        self.assertTrue(ok)
+        self.assertAlmostEqual(own, 0.02, delta=1e-12)
+        self.assertIsNone(carrier)
+        self.assertFalse(cancel.settled(1.0, 0.96)[0])
+
+    def test_carrier_bounds_a_deep_null(self):
+        # a 1 mV residue moving 0.1 mV: 10% of itself, 0.05% of a 200 mV carrier settles; 0.3 mV
+        # (0.15%) does not
+        ok, own, carrier = cancel.settled(1e-3, 1.1e-3j * -1j, 0.2j)
+        self.assertTrue(ok)
+        self.assertAlmostEqual(own, 0.1, delta=1e-9)
+        self.assertAlmostEqual(carrier, 5e-4, delta=1e-9)
+        self.assertFalse(cancel.settled(1e-3, 1.3e-3, 0.2)[0])
+
+    def test_zero_fails(self):
+        with self.assertRaises(SystemExit):
+            cancel.settled(0j, 1e-3)
+        with self.assertRaises(SystemExit):
+            cancel.settled(1e-3, 1e-3, 0.0)
+
+    def test_worse_reading_both_orders(self):
+        self.assertEqual(cancel.larger(1e-3, 2e-3j), 2e-3j)
+        self.assertEqual(cancel.larger(2e-3j, 1e-3), 2e-3j)
+        self.assertEqual(cancel.smaller(0.2, 0.19j), 0.19j)
+        self.assertEqual(cancel.smaller(0.19j, 0.2), 0.19j)
+
+
 class VmDevices(unittest.TestCase):
     DEVICES = [
         ("xcore.xvm.x1", "lv", "sg13_lv_nmos", ["out_n", "xcore.gq_n", "xcore.xvm.n1", "0"], {}),
@@ -282,6 +313,37 @@ class NodesetGuess(unittest.TestCase):
     def test_empty_fails(self):
         with self.assertRaises(SystemExit):
             solsic_bench.nodeset_lines("Note: no convergence\n")
+
+    def test_voltages_kept(self):
+        # every node voltage, those that move with the code too, and no branch current
+        got = solsic_bench.node_voltages(self.PRINTED)
+        self.assertAlmostEqual(got["out_p"], 0.5939904511, delta=1e-12)
+        self.assertAlmostEqual(got["i_mag3"], 1.2, delta=1e-12)
+        self.assertNotIn("vvdd#branch", got)
+
+    def test_nodesets_only_in_the_core_harness(self):
+        d = tempfile.mkdtemp()
+        for name in ("header.spice", "cells.spice"):
+            open(os.path.join(d, name), "w").write("* empty\n")
+        env_vars = {"SIGNOFF_HEADER": os.path.join(d, "header.spice"),
+                    "SIGNOFF_NETLIST": os.path.join(d, "cells.spice"), "SIGNOFF_DIR": os.path.join(d, "run")}
+        saved = {k: os.environ.get(k) for k in env_vars}
+        os.environ.update(env_vars)
+        try:
+            env = solsic_bench.Env()
+        finally:
+            for k, v in saved.items():
+                if v is None:
+                    del os.environ[k]
+                else:
+                    os.environ[k] = v
+        env.nodeset = solsic_bench.nodeset_lines(self.PRINTED)
+        self.assertIn(".nodeset v(out_p)", env.deck("t", {}, "op"))
+        other = os.path.join(d, "other.inc")
+        open(other, "w").write("R1 a 0 1\n")
+        deck = env.deck("t", {}, "op", harness=other)
+        self.assertNotIn(".nodeset", deck)
+        self.assertIn("R1 a 0 1", deck)
 
 
 class Ratings(unittest.TestCase):

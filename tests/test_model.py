@@ -15,7 +15,7 @@ import characterise  # noqa: E402
 import model_agree  # noqa: E402
 import model_sweep  # noqa: E402
 import pick  # noqa: E402
-from icarus import compile_model, gains, outputs, picks, ModelError  # noqa: E402
+from icarus import compile_model, gains, outputs, picks, noise_figures, ModelError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 KNOWN = os.path.join(CASES, "model_known.params")
@@ -99,6 +99,50 @@ class Model(unittest.TestCase):
         self.assertEqual(p["c"][:4], (1, -60, -30, 1))
         self.assertEqual(p["d"][:4], (0, 63, 0, 0))
 
+    def test_large_signal_output(self):
+        # LNA current +10% per V^2 of EMF: 1.5 times at |e|^2 = 5; path -1% per V^2 of tap at step 0:
+        # 0.99 at step 0 and 1 - 0.01 / 2.25 at step 1 (1/R = 1.5) for a unit tap
+        path = os.path.join(self.dir, "ls.params")
+        text = read(KNOWN)
+        self.assertIn("lna_comp 9.000000e+08 0 0", text)
+        self.assertIn("path_comp 9.000000e+08 0 0", text)
+        text = text.replace("lna_comp 9.000000e+08 0 0", "lna_comp 9.000000e+08 0.1 0")
+        write(path, text.replace("path_comp 9.000000e+08 0 0", "path_comp 9.000000e+08 -0.01 0"))
+        e, t = complex(2, 1), complex(0, 1)
+        o = outputs(self.vvp, path, [("a", 900e6, 1, 0, 10, 0, e, t), ("b", 900e6, 1, 1, 10, 0, e, t),
+                                     ("c", 900e6, 0, 0, 10, 0, e, t)], self.dir)
+        self.assertAlmostEqual(o["a"], 0.015 * e + (10e-3 + 1e-5) * 0.99 * t, delta=1e-12)
+        self.assertAlmostEqual(o["b"], 0.015 * e + (10e-3 + 1e-5) / 1.5 * (1 - 0.01 / 2.25) * t, delta=1e-12)
+        self.assertAlmostEqual(o["c"], 0.03 * e, delta=1e-12)
+        # the small-signal path gain takes no large-signal term
+        g = gains(self.vvp, path, [("a", 900e6, 0, 10, 0)], self.dir)
+        self.assertAlmostEqual(g["a"], complex(10e-3 + 1e-5, 0), delta=1e-12)
+
+    def test_pick_with_path_compression(self):
+        # the path 5.6% stronger at step 1 (+0.125 per V^2 over 1/R^2 = 2.25): the leak of test_pick
+        # asks for 60 / 1.0556, 30 / 1.0556 there
+        path = os.path.join(self.dir, "pick_ls.params")
+        text = read(KNOWN)
+        self.assertIn("path_comp 9.000000e+08 0 0", text)
+        write(path, text.replace("path_comp 9.000000e+08 0 0", "path_comp 9.000000e+08 0.125 0"))
+        p = picks(self.vvp, path, [("a", 900e6, complex(-4, -2), 1)], self.dir)
+        self.assertEqual(p["a"][:4], (1, 57, 28, 1))
+
+    def test_noise_figure(self):
+        # noise factor 2 at 900 MHz and 4 at 920 MHz: 3 halfway
+        n = noise_figures(self.vvp, KNOWN, [("a", 900e6), ("b", 910e6), ("c", 920e6)], self.dir)
+        self.assertAlmostEqual(n["a"], 10 * math.log10(2), delta=1e-9)
+        self.assertAlmostEqual(n["b"], 10 * math.log10(3), delta=1e-9)
+        self.assertAlmostEqual(n["c"], 10 * math.log10(4), delta=1e-9)
+
+    def test_noise_factor_below_one_fails(self):
+        path = os.path.join(self.dir, "nf.params")
+        text = read(KNOWN)
+        self.assertIn("lna_nf 9.200000e+08 4 0", text)
+        write(path, text.replace("lna_nf 9.200000e+08 4 0", "lna_nf 9.200000e+08 0.5 0"))
+        with self.assertRaises(ModelError):
+            noise_figures(self.vvp, path, [("a", 900e6)], self.dir)
+
     def test_pick_without_tap_fails(self):
         with self.assertRaises(ModelError):
             picks(self.vvp, KNOWN, [("a", 900e6, complex(-4, -2), 0j)], self.dir)
@@ -140,7 +184,8 @@ class Fit(unittest.TestCase):
                  "cross_like": rot(0.01, 120), "cross_unlike": rot(0.013, 100), "step0": rot(0.2, -3),
                  "step1": rot(0.4, -3), "step2": rot(0.8, -3), "step3": rot(1.6, -3), "step4": rot(3.2, -3)}
         truth.update({"lna": rot(0.02, 150), "lna_i": rot(0.03, -10), "lna_q": rot(0.02, 5),
-                      "lna_off": rot(0.03, 140)})
+                      "lna_off": rot(0.03, 140), "lna_comp": rot(0.3, -10), "path_comp": rot(0.001, 175),
+                      "lna_nf": complex(1.9, 0)})
         freqs = [900e6, 910e6]
         path = os.path.join(d, "truth.params")
         characterise.write(path, freqs, {k: [v, v * 1.1] for k, v in truth.items()}, "test")
@@ -157,9 +202,46 @@ class Fit(unittest.TestCase):
              "q_pos": [truth["lna"] * (1 + truth["lna_q"]), truth["lna"] * 1.1 * (1 + truth["lna_q"] * 1.1)]}
         off = [truth["lna_off"], truth["lna_off"] * 1.1]
         p = characterise.fit(g, x, h, off)
+        for key in ("lna_comp", "path_comp", "lna_nf"):
+            p[key] = [truth[key], truth[key] * 1.1]
         for key, v in truth.items():
             self.assertAlmostEqual(p[key][0], v, delta=1e-9 * max(1, abs(v)), msg=key)
             self.assertAlmostEqual(p[key][1], v * 1.1, delta=1e-9 * max(1, abs(v)), msg=key)
+
+    def test_compression(self):
+        # 1% less at 2 V: -0.0025 per V^2; 1% more: +0.0025
+        self.assertAlmostEqual(characterise.compression(0.99 * (1 + 1j), 1 + 1j, 2.0), -0.0025, delta=1e-12)
+        self.assertAlmostEqual(characterise.compression(1.01j, 1j, 2.0), 0.0025, delta=1e-12)
+        with self.assertRaises(SystemExit):
+            characterise.compression(1, 0j, 2.0)
+        with self.assertRaises(SystemExit):
+            characterise.compression(1, 1, 0.0)
+
+    def test_noise_factor(self):
+        plot = {"onoise_spectrum": [2.0, 1.0], "onoise_rsp": [1.0, 1.0], "onoise_rsn": [1.0, 0.5]}
+        self.assertAlmostEqual(characterise.noise_factor(plot, 0), 2.0, delta=1e-12)
+        with self.assertRaises(SystemExit):
+            characterise.noise_factor(plot, 1)
+        del plot["onoise_rsn"]
+        with self.assertRaises(SystemExit):
+            characterise.noise_factor(plot, 0)
+
+    def test_along(self):
+        got = characterise.along([860e6, 887.5e6, 915e6, 960e6], (860e6, 915e6, 960e6), [1.0, 2.0, 5.0])
+        for a, b in zip(got, [1.0, 1.5, 2.0, 5.0]):
+            self.assertAlmostEqual(a, b, delta=1e-12)
+        with self.assertRaises(SystemExit):
+            characterise.along([970e6], (860e6, 915e6, 960e6), [1.0, 2.0, 5.0])
+
+    def test_gate_wiring(self):
+        path = os.path.join(tempfile.mkdtemp(), "vm.spice")
+        write(path, ".subckt vm gi_p gi_n gq_p gq_n out_p out_n vss\nCw0 gi_n gi_p 1e-13\n"
+                    "Cw1 gi_p net_1 2e-15\nCw2 net_1 gi_p 1e-15\nCw3 out_p net_2 5e-15\n.ends\n")
+        got = characterise.gate_wiring(path)
+        self.assertEqual(got, "Cwire0 gi_n gi_p 1e-13\nCwire1 gi_p 0 3e-15\n")
+        write(path, "* no array here\n")
+        with self.assertRaises(SystemExit):
+            characterise.gate_wiring(path)
 
     def test_axis_without_gain_fails(self):
         z = [0j]

@@ -163,10 +163,10 @@ class Windows(unittest.TestCase):
     F = path_gain.F
     T = 1 / path_gain.F
 
-    def write(self, path, periods, settle=0.0, garble=False):
+    def write(self, path, periods, settle=0.0, garble=False, tau=2.0):
         """wrdata columns as the transient writes them: 1.5 V peak per tap pin at 10 deg, 3 mA
         differential at -30 deg into out (2 mS at -40 deg), each stage a scaled copy of the tap;
-        settle adds a decaying 5% to the current."""
+        settle adds a share of the current that decays with tau periods."""
         waves = {"out": (1.5e-3, -30, 2e-3), "outn": (-1.5e-3, -30, 2e-3)}
         for key, scale in (("tap", 1.0), ("x", 0.3), ("b", 0.25), ("gi", 0.06), ("gq", 0.06), ("rx", 0.0)):
             waves[key + "p"] = (0.75 * scale, 10, 1.0)
@@ -179,7 +179,7 @@ class Windows(unittest.TestCase):
                 for key, _ in path_gain.COLUMNS:
                     a, deg, dc = waves[key]
                     if key in ("out", "outn"):
-                        a *= 1 + settle * math.exp(-t / (2 * self.T))
+                        a *= 1 + settle * math.exp(-t / (tau * self.T))
                     row += [t, dc + a * math.cos(2 * math.pi * self.F * t + math.radians(deg))]
                 f.write(" ".join("%.9e" % x for x in row) + "\n")
             if garble:
@@ -200,11 +200,13 @@ class Windows(unittest.TestCase):
         self.assertAlmostEqual(swing["b"][1], 1.0, delta=1e-3)
 
     def test_unsettled_moves(self):
-        # the decay is e^-4 = 1.8% of 5% at the window before, e^-6 at the last: 0.08% apart
+        # four windows, the decay's time constant half a window: 5% decays from e^-4 to e^-6 over
+        # the window before and on to e^-8 over the last, about 0.08% apart
+        w = path_gain.WINDOW
         with tempfile.TemporaryDirectory() as d:
             p = os.path.join(d, "w.txt")
-            self.write(p, 16, settle=0.05)
-            _, _, moved, _ = path_gain.windows(p, 16 * self.T)
+            self.write(p, 4 * w, settle=0.05, tau=w / 2)
+            _, _, moved, _ = path_gain.windows(p, 4 * w * self.T)
         self.assertGreater(moved, 0.3 * path_gain.SETTLED)
         self.assertLess(moved, 3 * path_gain.SETTLED)
 
