@@ -5,6 +5,7 @@
 #   make model    the canceller model compiled in Icarus
 #   make trim     the trim search beside the model's pick, the three cancel benches at tt
 #   make plots    the datasheet's plots from the last signoff run (LABEL names the run; matplotlib)
+#   make sweeps   the model's sweeps too long for CI, at tt, into doc/model-sweeps.md (LABEL names the run)
 #   make check    what CI runs: netlists and layout from source, tests, then signoff run on each configuration
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -18,7 +19,7 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check main clean blocks test model trim plots
+.PHONY: all netlists check main clean blocks test model trim plots sweeps
 all: netlists main
 
 netlists: $(NETLISTS)
@@ -64,8 +65,16 @@ trim: netlists layout
 	  echo "== $$bench, model's pick"; cat $$run/command.log | grep ' = '; \
 	  echo "== $$bench, trim search"; cat build/trim/$$bench.figures; done
 
+LABEL ?= this work tree
+
+# Sweeps of the model at tt from model_sweep's own characterisation: every code at every step, the
+# large-signal curves, the band over phases and powers (about 4 minutes after the run).
+sweeps: netlists layout
+	signoff sim signoff/solsic.toml model_sweep --corner tt --samples 0
+	python3 model/sweeps.py build/signoff/solsic.sim.model_sweep/spec/model_sweep/tt/model.params \
+	  doc/model-sweeps.md "$(LABEL)"
+
 PLOT_PYTHON ?= python3
-LABEL       ?= this work tree
 plots:
 	$(PLOT_PYTHON) doc/plots.py build/signoff/solsic "$(LABEL)"
 

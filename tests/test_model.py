@@ -15,6 +15,7 @@ import characterise  # noqa: E402
 import model_agree  # noqa: E402
 import model_sweep  # noqa: E402
 import pick  # noqa: E402
+import sweeps  # noqa: E402
 from icarus import compile_model, gains, outputs, picks, noise_figures, ModelError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -315,3 +316,50 @@ class Sweep(unittest.TestCase):
     def test_least_missing_fails(self):
         with self.assertRaises(SystemExit):
             model_sweep.least({"a": 31.0, "b": None})
+
+
+class Sweeps(unittest.TestCase):
+    """The code sweep's measures on half axes worked by hand."""
+
+    def axis(self, lsb=1e-3, deg=30.0):
+        return [rot(m * lsb, deg) for m in range(64)]
+
+    def test_linear_axis(self):
+        full, lsb, dnl, forward = sweeps.linearity(self.axis())
+        self.assertAlmostEqual(full, 63e-3, delta=1e-12)
+        self.assertAlmostEqual(lsb, 1e-3, delta=1e-12)
+        self.assertAlmostEqual(dnl, 0.0, delta=1e-9)
+        self.assertTrue(forward)
+
+    def test_wide_and_backward_codes(self):
+        # code 32 half an LSB wider: 1.5 LSB against a mean of 63.5 / 63 LSB
+        a = self.axis()
+        a = a[:32] + [x + rot(0.5e-3, 30) for x in a[32:]]
+        self.assertAlmostEqual(sweeps.linearity(a)[2], 1.5 * 63 / 63.5 - 1, delta=1e-9)
+        self.assertTrue(sweeps.linearity(a)[3])
+        # code 10 steps back by half an LSB
+        b = self.axis()
+        b[10] = rot(8.5e-3, 30)
+        self.assertFalse(sweeps.linearity(b)[3])
+
+    def test_garbled_axis_fails(self):
+        with self.assertRaises(ValueError):
+            sweeps.linearity(self.axis()[:40])
+        with self.assertRaises(ValueError):
+            sweeps.linearity([0j] * 64)
+
+    def test_quadrature(self):
+        self.assertAlmostEqual(sweeps.quadrature(rot(1, 10), rot(2, 100)), 0.0, delta=1e-9)
+        self.assertAlmostEqual(sweeps.quadrature(rot(1, 10), rot(1, 90)), -10.0, delta=1e-9)
+        self.assertAlmostEqual(sweeps.quadrature(rot(1, 0), rot(1, -90)), 180.0 - 360.0, delta=1e-9)
+
+    def test_least_both_orders(self):
+        self.assertEqual(sweeps.least({"a": 30.0, "b": 27.5}), (27.5, "b"))
+        self.assertEqual(sweeps.least({"a": 27.5, "b": 30.0}), (27.5, "a"))
+
+    def test_least_missing_fails(self):
+        with self.assertRaises(ValueError):
+            sweeps.least({})
+        with self.assertRaises(ValueError):
+            sweeps.least({"a": float("nan")})
+

@@ -54,7 +54,7 @@ samples at tt are run for the 915 MHz cancellation.
 ## Figures
 
 Every figure in this section and in the plots comes from one run: `.ci/run` on a clean clone at
-commit `a0f9c2d` (`signoff run signoff/solsic.toml`), at the four corners above. "Typical" is tt;
+commit `d2a7ce3` (`signoff run signoff/solsic.toml`), at the four corners above. "Typical" is tt;
 "worst" is the least value where the limit is a minimum and the greatest where it is a maximum.
 The source "transistors" means the whole core at transistor level in ngspice, with the `vm` from its
 extraction and every other block from its schematic; "model" means the real-number model
@@ -63,14 +63,14 @@ own; the others are the specification's.
 
 | figure | typical | worst (corner) | limit | source | state |
 |---|---|---|---|---|---|
-| carrier cancellation, 860 MHz, -20 dBm | 36.87 dB | 36.87 dB (tt) | at least 25 dB | transistors | met |
+| carrier cancellation, 860 MHz, -20 dBm | 36.90 dB | 36.90 dB (tt) | at least 25 dB | transistors | met |
 | carrier cancellation, 915 MHz | 36.20 dB | 35.16 dB (ss_cold) | at least 25 dB | transistors | met |
-| carrier cancellation, 960 MHz | 39.09 dB | 36.64 dB (ff_cold) | at least 25 dB | transistors | met |
-| cancellation, 915 MHz, five mismatch samples at tt | | 35.07 dB (sample 5) | at least 25 dB | transistors | met |
-| transient part of the cancellation, 860 MHz | 36.87 dB | 30.34 dB (ss_cold) | at least 25 dB (project) | transistors | met |
-| transient part, 915 MHz | 33.74 dB | 30.70 dB (ss_hot) | at least 25 dB (project) | transistors | met |
-| transient part, 960 MHz | 33.85 dB | 33.85 dB (tt) | at least 25 dB (project) | transistors | met |
-| least cancellation of the 96 cases of the model sweep | 38.12 dB | 37.32 dB (ss_cold) | at least 25 dB | model | met |
+| carrier cancellation, 960 MHz | 51.61 dB | 39.95 dB (ss_cold) | at least 25 dB | transistors | met |
+| cancellation, 915 MHz, five mismatch samples at tt | | 35.51 dB (sample 4) | at least 25 dB | transistors | met |
+| transient part of the cancellation, 860 MHz | 36.90 dB | 31.85 dB (ff_cold) | at least 25 dB (project) | transistors | met |
+| transient part, 915 MHz | 33.64 dB | 33.64 dB (tt) | at least 25 dB (project) | transistors | met |
+| transient part, 960 MHz | 51.61 dB | 39.95 dB (ss_cold) | at least 25 dB (project) | transistors | met |
+| least cancellation of the 96 cases of the model sweep | 37.84 dB | 36.82 dB (ss_cold) | at least 25 dB | model | met |
 | LNA gain, 860-960 MHz, canceller disabled and at full code | 14.79 dB | 14.69 dB (ff_cold) | at least 12 dB | transistors | met |
 | LNA loop phase margin | 70.3 deg | 59.9 deg (ff_cold) | at least 45 deg | transistors | met |
 | start-up, largest bias error 3 us after the ramp | 11.6 mV | 13.2 mV (ss_hot) | at most 20 mV | transistors | met |
@@ -85,7 +85,7 @@ own; the others are the specification's.
 | model against transistors, gain | 0.031 dB | 0.039 dB (ss_hot) | at most 0.25 dB | model and transistors | met |
 | model against transistors, phase | 0.23 deg | 0.25 deg (ff_cold) | at most 1.5 deg | model and transistors | met |
 | core area | 770,041 um2 | | reported | drawn `vm`, device area of the rest | |
-| canceller path, large-signal change at full code | 1.23% | 1.47% (ff_cold) | at most 1% (project) | transistors | missed |
+| canceller path, large-signal change at full code | 1.24% | 1.47% (ff_cold) | at most 1% (project) | transistors | missed |
 | VM full scale over 1.1 times the LNA's Norton current, weaker axis | 1.35 dB | 0.67 dB (ss_hot) | at least 0 dB (project) | transistors | met |
 | VM tail over four times the stronger axis's full scale | 1.27 | 1.09 (ss_cold) | at least 1 (project) | transistors | met |
 | VM stack, least saturation margin | 86.7 mV | 54.5 mV (ss_hot) | at least 50 mV (project) | transistors | met |
@@ -123,9 +123,12 @@ the layout plot from `layout/vm_png.py`.
 ## Using the model
 
 `model/solsic_model.sv` takes the pins, the RX EMF and the tap pins as phasors at the carrier and
-gives the differential LNA output; `model/characterise.py` writes its parameters at a corner and
-sample from one ngspice run of the core. The model's code selection takes the most attenuating
-divider step at which the nulling code lies within full scale, then the nearest code. Its agreement
-with the transistors is in the figures above (`model_gain`, `model_phase`). It holds neither the
-LNA's compression and noise nor the canceller path's large-signal change, which costs about 1.2 to
-1.5% of the carrier at full code.
+gives the differential LNA output and the LNA's noise figure; `model/characterise.py` writes its
+parameters at a corner and sample from one ngspice run of the core and two block decks. The output
+holds the LNA's gain with its odd-order term in the RX EMF and the canceller path with its odd-order
+term in the tap's swing, so that the model's code nulls the leak at the carrier's level. Its code
+selection takes the most attenuating divider step at which the nulling code lies within full scale,
+then the nearest code. Its agreement with the transistors is in the figures above (`model_gain`,
+`model_phase`). The LNA's compression is that of its current into a held `out`; the leak's own
+change where `out` swings at code 0 is not in it. Sweeps of the model too long for CI (every code at
+every step, the large-signal curves, the band over phases and powers) are in `model-sweeps.md`.

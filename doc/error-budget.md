@@ -13,21 +13,22 @@ magnitude). The items add linearly to a worst case and in quadrature to a typica
 | I/Q amplitude from RC spread | in the line above | the full scale per axis spreads 0.94-1.31 between the axes over corners and band (`vm_range`); the code pick sees it |
 | DAC mismatch after the +-1 LSB search, 3 sigma | 0.44% | largest carry, sigma 0.069 LSB on the worse axis (`benches/blocks/vm_mismatch.py`, ten seeds, tt, schematic netlists of commit `59d6c93`) |
 | drift over +-10 K after a trim | 1.17% | trim at 27 C gives 46.4 dB in .ac; the same code gives 44.9 dB at 17 C and 38.6 dB at 37 C, whose whole residue is taken (`benches/blocks/drift.py`, tt, 915 MHz, schematic netlists of commit `59d6c93`) |
-| large-signal change of the path at the selected code | 1.47% | the canceller path alone, tap pins to the current into a held `out`, transient at the full tap against .ac, at full code and step 0, which bounds the selected codes (it read above them at every corner in note `path-large-signal`); worst of the four corners, ff_cold (`path_gain`, `.ci/run` at commit `599199e`, extracted vm) |
+| large-signal change of the path at the selected code, after the model's large-signal term | 0.09% | the model's term against the transistors' change at full code and step 0, tap pins to the current into a held `out`, as one vector: 0.06% (tt), 0.09% (ss_cold), 0.05% (ss_hot), 0.06% (ff_cold); the selected codes read below full code in note `path-large-signal` (`path_gain` and the model of `cancel_915`, `.ci/run` at commit `d2a7ce3`, extracted vm) |
 | model | 0.63% | the largest gain and phase differences of the model at the twelve hold-out codes, 0.039 dB (ss_hot) and 0.25 deg (ff_cold), taken together as one vector (`model_agree`, `.ci/run` at commit `4954018`) |
 
 | sum | share | cancellation |
 |---|---|---|
-| linear | 5.5% | 25.3 dB |
-| root sum of squares | 2.7% | 31.4 dB |
+| linear | 4.1% | 27.8 dB |
+| root sum of squares | 2.2% | 33.0 dB |
 
 ## What it says
 
-The linear sum misses 27 dB and only just clears 25 dB. The large-signal change of the canceller
-path is three times its 0.5% allowance. At full code and step 0 it reaches 1.2% to 1.5% over the
-corners, and the VM's pairs take 0.7% to 1.1% of it now that the buffer's sink drive was raised
-(row `path_large_signal`, note `hvbuf-sink-drive-compression`). Drift at +10 K is the second item
-over its allowance (1.17% against 0.7%).
+The linear sum reaches 27 dB. The path's large-signal change, 1.2% to 1.5% of the carrier at full
+code over the corners (row `path_large_signal`), was the largest item while the model picked codes
+from small-signal gains, and it put the sum at 5.5% (25.3 dB). The model now carries an odd-order
+term of the path fitted from a block transient, and its code nulls the leak at the carrier's level;
+what the term leaves is under 0.1% (note `model-large-signal`). Two items stay over their
+allowances: the drift at +10 K (1.17% against 0.7%) and the model's agreement (0.63% against 0.6%).
 
 The earlier reading of this line, 3.25%, took the gap between the transient and the .ac
 cancellation at the same code. That gap also holds the transient's own numerical error. At the 40
