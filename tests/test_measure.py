@@ -11,6 +11,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches", "blocks"))
 
 import cancel  # noqa: E402
 import netlist_walk  # noqa: E402
@@ -21,6 +22,7 @@ import solsic_bench  # noqa: E402
 import stb_post  # noqa: E402
 import trim  # noqa: E402
 import vm_margins  # noqa: E402
+import vm_noise_split  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -488,3 +490,46 @@ class Stability(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class VmNoiseSplit(unittest.TestCase):
+    CELLS = "\n".join([
+        "* the cells", ".subckt lna a b", "X9 a b vss vss sg13_lv_nmos w=1u l=1u", ".ends",
+        ".subckt vm gi_p gi_n gq_p gq_n out_p out_n vss",
+        "X0 out_p gi_p net_1 vss sg13_lv_nmos w=3u l=0.13u",
+        "X1 net_1 i_ts3 vss vss sg13_lv_nmos w=4u l=0.5u",
+        "X2 net_1 net_2 vss rppd l=7.5u w=0.5u",
+        "X3 net_4 net_5 vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "Rfloat0 net_6 0 1e15", "Cw0 gi_p gi_n 1e-13", ".ends"])
+
+    def test_roles(self):
+        got = vm_noise_split.roles(self.CELLS)
+        self.assertEqual(got, {"x0": "pair", "x1": "tail", "x2": "resistor", "x3": "logic"})
+
+    def test_no_array_fails(self):
+        with self.assertRaises(ValueError):
+            vm_noise_split.roles("* no array\n")
+        with self.assertRaises(ValueError):
+            vm_noise_split.roles(".subckt vm a b\nCw0 a b 1e-15\n.ends\n")
+
+    def test_role_of(self):
+        table = vm_noise_split.roles(self.CELLS)
+        self.assertEqual(vm_noise_split.role_of("onoise_n.xcore.xvm.x1.nsg13_lv_nmos", table), "tail")
+        self.assertEqual(vm_noise_split.role_of("onoise_n.xcore.xvm.x2.nr1", table), "resistor")
+        self.assertEqual(vm_noise_split.role_of("onoise_r.xcore.xvm.rfloat0", table), "other")
+        self.assertIsNone(vm_noise_split.role_of("onoise_n.xcore.xlna.xmnp.nsg13_lv_nmos", table))
+        with self.assertRaises(ValueError):
+            vm_noise_split.role_of("onoise_n.xcore.xvm.x7.nsg13_lv_nmos", table)
+
+    def test_known_split(self):
+        # gain doubled from the disabled state: the LNA's own noise 2 x 10; the pair adds 4 - 2 x 1,
+        # the tail 2: 0.1 each
+        table = vm_noise_split.roles(self.CELLS)
+        dis = (10.0, 1.0, {"onoise_rsp": 1.0, "onoise_n.xcore.xvm.x0.nsg13_lv_nmos": 1.0})
+        en = (20.0, 2.0, {"onoise_rsp": 2.0, "onoise_n.xcore.xvm.x0.nsg13_lv_nmos": 4.0,
+                          "onoise_n.xcore.xvm.x1.nsg13_lv_nmos": 2.0})
+        got = vm_noise_split.split(dis, en, table)
+        self.assertAlmostEqual(got["pair"], 0.1, delta=1e-12)
+        self.assertAlmostEqual(got["tail"], 0.1, delta=1e-12)
+        self.assertAlmostEqual(got["resistor"], 0.0, delta=1e-12)
+
