@@ -2,7 +2,7 @@
 import cmath
 import math
 
-from solsic_bench import echo_complex, phasor, log, fail, rx_emf_peak_per_side, pin_lines, PIN_LEVEL
+from solsic_bench import echo_complex, phasor, log, fail, need, rx_emf_peak_per_side, pin_lines, PIN_LEVEL
 
 # the nodes that the .ac batches read: ngspice keeps every node of every analysis otherwise, and its
 # control language then spends longer than the analyses looking vectors up
@@ -12,6 +12,18 @@ TAP_PIN = 1.5
 MAXC = 63
 ROUNDS = 6
 JUMP = 8
+
+
+def same_calibration(at_spice, ph_spice, at_python, ph_python):
+    """Fails unless the tap EMF and the RX phase that ngspice computed agree with Python's from the
+    echoed calibration, within the six digits that echo prints (2e-5 relative, 5e-3 deg modulo 360)."""
+    if not at_python > 0 or not at_spice > 0:
+        fail("calibration: a tap EMF of %r in ngspice, %r in Python" % (at_spice, at_python))
+    if abs(at_spice / at_python - 1) > 2e-5:
+        fail("calibration: tap EMF %.9g V in ngspice, %.9g V in Python" % (at_spice, at_python))
+    d = (ph_spice - ph_python + 180.0) % 360.0 - 180.0
+    if abs(d) > 5e-3:
+        fail("calibration: RX phase %.6f deg in ngspice, %.6f deg in Python" % (ph_spice, ph_python))
 
 
 class Trim:
@@ -143,21 +155,25 @@ class Trim:
         points = list(dict.fromkeys([self.ref] + self.plusminus))
         self.batches += 1
         ctl = SAVE + PIN_LEVEL + self._cal_block(d, 0)
+        # the sources once, from the calibration's own plot (a vector of it is gone from the later
+        # analyses' plots); altered values stay for every point after
         ctl += ("let cal_at = %.9g / mag(v(tap_p))\nlet cal_ph = %.9g + 180 / pi * ph(v(tap_p))\n"
                 "let cal_pn = cal_ph + 180\n"
-                "set cal_at = \"$&cal_at\"\nset cal_ph = \"$&cal_ph\"\nset cal_pn = \"$&cal_pn\"\n"
-                % (TAP_PIN, self.phi))
+                "echo \"RES cal_at $&cal_at\"\necho \"RES cal_ph $&cal_ph\"\n"
+                "alter @vtapp[acmag] = cal_at\nalter @vtapn[acmag] = cal_at\n"
+                "alter @vrxp[acmag] = %.9g\nalter @vrxn[acmag] = %.9g\n"
+                "alter @vrxp[acphase] = cal_ph\nalter @vrxn[acphase] = cal_pn\n"
+                % (TAP_PIN, self.phi, self.a_rx, self.a_rx))
         for k, (pd, pi_, pq) in enumerate(points):
-            ctl += pin_lines(pd, pi_, pq) + (
-                "alter @vtapp[acmag]=$cal_at\nalter @vtapn[acmag]=$cal_at\n"
-                "alter @vrxp[acmag]=%.9g\nalter @vrxn[acmag]=%.9g\n"
-                "alter @vrxp[acphase]=$cal_ph\nalter @vrxn[acphase]=$cal_pn\n"
-                "ac lin 1 %g %g\n" % (self.a_rx, self.a_rx, self.f, self.f))
+            ctl += pin_lines(pd, pi_, pq) + "ac lin 1 %g %g\n" % (self.f, self.f)
             ctl += echo_complex("o%dO" % k, "v(out_p)-v(out_n)")
         res = self.env.run("%s_ac%02d" % (self.name, self.batches),
                            self.env.deck("%s .ac at the code" % self.name, {"frf": self.f, "sic": 1}, ctl))
         self.runs += 1 + len(points)
         self.cal[d] = (phasor(res, "c0P"), phasor(res, "c0X"))
+        # the transients take the tap EMF and the RX phase from Python's reading of the same
+        # calibration: both readings must agree
+        same_calibration(need(res, "cal_at", 1)[0], need(res, "cal_ph", 1)[0], self.tap_emf(d), self.rx_phase(d))
         for k, p in enumerate(points):
             self.out[p] = phasor(res, "o%dO" % k)
         return c

@@ -267,6 +267,29 @@ class TrimJump(unittest.TestCase):
         self.assertEqual(t.local_zero((0, 63, 5)), (0, 63, 5))
 
 
+class SameCalibration(unittest.TestCase):
+    def test_agreeing(self):
+        # within the six digits that echo prints
+        trim.same_calibration(1.52362, 35.5782, 1.5236187, 35.57824)
+        trim.same_calibration(2.0, -179.999, 2.0, 180.0)
+
+    def test_factor_two_fails(self):
+        with self.assertRaises(SystemExit):
+            trim.same_calibration(4.0, 160.0, 2.0, 160.0)
+        with self.assertRaises(SystemExit):
+            trim.same_calibration(2.0, 160.0, 4.0, 160.0)
+
+    def test_sign_or_phase_fails(self):
+        with self.assertRaises(SystemExit):
+            trim.same_calibration(-2.0, 160.0, 2.0, 160.0)
+        with self.assertRaises(SystemExit):
+            trim.same_calibration(2.0, -20.0, 2.0, 160.0)
+        with self.assertRaises(SystemExit):
+            trim.same_calibration(2.0, 160.01, 2.0, 160.0)
+        with self.assertRaises(SystemExit):
+            trim.same_calibration(2.0001, 160.0, 2.0, 160.0)
+
+
 class PinLevels(unittest.TestCase):
     def levels(self, d, i, q):
         out = {}
