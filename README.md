@@ -114,7 +114,9 @@ step and code at the carrier's level. The cancel rows take the best of the trans
 and .ac at +-1 LSB on each axis; the `_transient` rows hold the transient part alone, read once the
 output has stopped moving between the last two windows (by 3% of itself, or at the code by 0.1% of
 the reference's carrier; 8 periods read over 3 at code 0, 16 over 4 at the code or, once, 32), the
-larger residue of the two counting (notes `cancel-model-pick`, `model-large-signal`). Their
+larger residue of the two counting (notes `cancel-model-pick`, `model-large-signal`). A null that
+deep is known only to that bound: the 0.52 mV residue of cancel_960 at tt (51.6 dB) could still move
+by 0.2 mV, which spans about 49 to 56 dB. Their
 transients step at 1/40 of a carrier period, which reads the transient part low (note
 `cancel-transient-step`). The area counts the DC path's inductor (with its keep-out) outside the
 layout factor of 3 that the device area takes; the drawn array alone is 86,817 um2 (`vm.area_um2`).

@@ -90,7 +90,9 @@ own; the others are the specification's.
 | VM tail over four times the stronger axis's full scale | 1.27 | 1.09 (ss_cold) | at least 1 (project) | transistors | met |
 | VM stack, least saturation margin | 86.7 mV | 54.5 mV (ss_hot) | at least 50 mV (project) | transistors | met |
 
-Power is run at tt only. The area is the drawn array's bounding box (86,817 um2) plus three times the
+A transient part of more than about 40 dB is known only to the bound at which its transient counts
+as settled, a move of 0.1% of the carrier between its last two windows: the 51.6 dB at 960 MHz and tt
+(a 0.52 mV residue) could lie between about 49 and 56 dB. Power is run at tt only. The area is the drawn array's bounding box (86,817 um2) plus three times the
 summed device area of the undrawn blocks, with the DC path's inductor and its keep-out counted
 apart. The misses stand in `signoff/pending` with their reasons.
 

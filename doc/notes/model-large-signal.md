@@ -34,6 +34,9 @@ floor near 40 dB.
 A residue of 0.5 mV drifts by about 0.1 mV over four periods at 16 periods, while the RX port's DC
 block recharges, which is 45% of itself and never met the 3% that the transient had to settle to.
 The cancel benches now accept a move of 0.1% of the reference's carrier as settled too, and take the
-larger residue of the last two windows.
+larger residue of the last two windows. That reading is pessimistic only while the residue still
+falls: at 960 MHz and tt it rose from 0.46 to 0.53 mV over periods 16 to 32, so a deep null carries
+an uncertainty of up to 0.1% of the carrier (about 49 to 56 dB for the 51.6 dB there). The rows'
+25 dB lies far below it.
 
 The two decks add about 14 s of CPU to each characterisation.
