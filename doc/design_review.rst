@@ -6,7 +6,7 @@ the plan before any circuit existed. The second round (R12 to R17, and case S1) 
 after the first cut's figures. The third round (T1 to T13) was one independent reviewer's reading of
 a proposed change of the VM's output, given only the specification and the changed plan; the change
 was not built, for the reasons below. B1 to B16 are faults that the build's own runs found, B8 to B16
-once the VM was drawn and extracted.
+once the VM was drawn and extracted. B17 is a fault of the documents.
 
 Each row names the failing case, its severity, the fix or the reason for none, and the run that
 covers it. Severity is *blocks* (a row fails), *margin* (a margin or a plan target erodes) or
@@ -299,3 +299,8 @@ of ``signoff/solsic.toml`` on the schematic netlists that the state column names
      - the LNA's gain carries a term for each axis's code and a disabled value; the pick solves with
        it before it judges the range (note ``model-pick-lna-code-term``)
      - ``model_sweep.min_cancel_db``, ``tests/test_model.py``
+   * - B17
+     - the documents let the NF read as referred to 290 K and the gain step as the step to full code
+     - minor
+     - the words name the RX source's temperature and the step to code 0
+     - README, datasheet, ``signoff/pending``

@@ -57,7 +57,9 @@ corners tt, ss_cold, ss_hot, ff_cold of the lock; five fixed-seed mismatch sampl
 `cancel_915_mismatch`). Verdict: SIGNOFF OPEN, with the misses listed in `signoff/pending`; both
 planted circuit faults were caught. `signoff run signoff/vm.toml` in the same run: SIGNOFF PASS (DRC,
 LVS, extraction, the array's row and the planted layout fault). "Worst corner" is the least value
-for a minimum and the greatest for a maximum. Rows marked "(project)" are the project's own.
+for a minimum and the greatest for a maximum. Rows marked "(project)" are the project's own. The
+three NF rows (nf_penalty, nf_penalty_stretch, nf_lna) take the RX source at the corner's
+temperature, not the standard 290 K.
 
 | row | figure | limit | tt | worst corner | state |
 |---|---|---|---|---|---|
@@ -98,7 +100,7 @@ Figures of the same run that no row bounds, per corner tt / ss_cold / ss_hot / f
 |---|---|
 | Norton current per side at -20 dBm (`lna_ac.i_norton_ma`) | 1.675 / 1.568 / 1.545 / 1.768 mA |
 | gain with the canceller disabled (`lna_ac.gain_dis_min_db`) | 18.00 / 18.25 / 17.99 / 17.78 dB |
-| gain step, disabled to full code (`lna_ac.gain_step_db`) | 4.71 / 3.79 / 4.61 / 4.43 dB |
+| gain step from disabled to code 0 (the larger of the steps to code 0 and to full code, `lna_ac.gain_step_db`) | 4.71 / 3.79 / 4.61 / 4.43 dB |
 | S11, worst in band (`lna_ac.s11_max_db`) | -8.6 / -7.4 / -7.7 / -9.5 dB |
 | noise shares of the VM / polyphase / buffer (`noise.share_*`) | 0.60 / 0.71 / 0.60 / 0.62; 0.13 / 0.13 / 0.11 / 0.16; 0.03 at every corner |
 | follower's least current over its DC, step 0 (`ratings.hvbuf_imin_ratio`) | 0.57 / 0.49 / 0.46 / 0.64 |
@@ -125,7 +127,7 @@ layout factor of 3 that the device area takes; the drawn array alone is 86,817 u
 
 `model/solsic_model.sv` is real-number SystemVerilog with real-valued ports. From the static pins, the
 RX port's EMF and the tap pins, as phasors at the carrier, it gives the differential LNA output and
-the LNA's noise figure
+the LNA's noise figure (RX source at the corner's temperature, not the standard 290 K)
 
     out = H e + G K t,   H = H0 (1 + h_I m_I / 63 + h_Q m_Q / 63) (1 + c_N |e|^2), or H_off (1 + c_N |e|^2) disabled
     G(step, code) = [F + A_I (1 + c m_Q / 63) + A_Q (1 + c m_I / 63)] R,   1/R = 1 + sum of d_k over the divider's set bits

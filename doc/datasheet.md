@@ -71,11 +71,11 @@ own; the others are the specification's.
 | transient part, 915 MHz | 33.64 dB | 33.64 dB (tt) | at least 25 dB (project) | transistors | met |
 | transient part, 960 MHz | 51.61 dB | 39.95 dB (ss_cold) | at least 25 dB (project) | transistors | met |
 | least cancellation of the 96 cases of the model sweep | 37.84 dB | 36.82 dB (ss_cold) | at least 25 dB | model | met |
-| LNA gain, 860-960 MHz, canceller disabled and at full code | 14.79 dB | 14.69 dB (ff_cold) | at least 12 dB | transistors | met |
+| LNA gain, 860-960 MHz, canceller disabled and at full code (the gain is least at code 0, the disabled gain less the gain step, which this figure does not cover) | 14.79 dB | 14.69 dB (ff_cold) | at least 12 dB | transistors | met |
 | LNA loop phase margin | 70.3 deg | 59.9 deg (ff_cold) | at least 45 deg | transistors | met |
 | start-up, largest bias error 3 us after the ramp | 11.6 mV | 13.2 mV (ss_hot) | at most 20 mV | transistors | met |
-| NF of the LNA, canceller disabled | 2.93 dB | 2.99 dB (ss_hot) | at most 4 dB (project) | transistors | met |
-| NF penalty, canceller at full code | 2.45 dB | 2.73 dB (ss_cold) | at most 2 dB | transistors | missed |
+| NF of the LNA, canceller disabled (RX source at the corner's temperature, not the standard 290 K) | 2.93 dB | 2.99 dB (ss_hot) | at most 4 dB (project) | transistors | met |
+| NF penalty, canceller at full code (RX source at the corner's temperature, not the standard 290 K) | 2.45 dB | 2.73 dB (ss_cold) | at most 2 dB | transistors | missed |
 | desensitization of a -60 dBm tone under a -25 dBm carrier | 0.089 dB | 0.089 dB (tt) | at most 1 dB | transistors | met |
 | largest terminal difference of an sg13_lv device | 1.21 V | 1.33 V (ff_cold) | at most 1.5 V | transistors | met |
 | largest terminal difference of an sg13_hv device | 3.30 V | 3.60 V (ff_cold) | at most 3.6 V | transistors | met |
@@ -102,7 +102,7 @@ Further figures of the same run, per corner tt / ss_cold / ss_hot / ff_cold:
 |---|---|
 | LNA Norton current per side at -20 dBm | 1.67 / 1.57 / 1.55 / 1.77 mA |
 | LNA gain, canceller disabled | 18.00 / 18.25 / 17.98 / 17.78 dB |
-| LNA gain step from disabled to full code | 4.71 / 3.79 / 4.61 / 4.43 dB |
+| LNA gain step from disabled to code 0 (the larger of the steps to code 0 and to full code) | 4.71 / 3.79 / 4.61 / 4.43 dB |
 | S11, worst in band, either state | -8.6 / -7.4 / -7.7 / -9.5 dB |
 | idle current from vdd | 28.6 / 26.6 / 27.6 / 29.9 mA |
 | idle current from vddh | 5.6 / 4.8 / 4.8 / 6.3 mA |
@@ -113,7 +113,7 @@ Further figures of the same run, per corner tt / ss_cold / ss_hot / ff_cold:
 
 ![LNA gain and S11](lna_band.png)
 
-![NF at the RX port](noise.png)
+![NF at the RX port (RX source at the corner's temperature, not the standard 290 K)](noise.png)
 
 ![model against transistors](model_agree.png)
 
@@ -125,12 +125,13 @@ the layout plot from `layout/vm_png.py`.
 ## Using the model
 
 `model/solsic_model.sv` takes the pins, the RX EMF and the tap pins as phasors at the carrier and
-gives the differential LNA output and the LNA's noise figure; `model/characterise.py` writes its
-parameters at a corner and sample from one ngspice run of the core and two block decks. The output
-holds the LNA's gain with its odd-order term in the RX EMF and the canceller path with its odd-order
-term in the tap's swing, so that the model's code nulls the leak at the carrier's level. Its code
-selection takes the most attenuating divider step at which the nulling code lies within full scale,
-then the nearest code. Its agreement with the transistors is in the figures above (`model_gain`,
-`model_phase`). The LNA's compression is that of its current into a held `out`; the leak's own
-change where `out` swings at code 0 is not in it. Sweeps of the model too long for CI (every code at
-every step, the large-signal curves, the band over phases and powers) are in `model-sweeps.md`.
+gives the differential LNA output and the LNA's noise figure (RX source at the corner's temperature,
+not the standard 290 K); `model/characterise.py` writes its parameters at a corner and sample from
+one ngspice run of the core and two block decks. The output holds the LNA's gain with its odd-order
+term in the RX EMF and the canceller path with its odd-order term in the tap's swing, so that the
+model's code nulls the leak at the carrier's level. Its code selection takes the most attenuating
+divider step at which the nulling code lies within full scale, then the nearest code. Its agreement
+with the transistors is in the figures above (`model_gain`, `model_phase`). The LNA's compression is
+that of its current into a held `out`; the leak's own change where `out` swings at code 0 is not in
+it. Sweeps of the model too long for CI (every code at every step, the large-signal curves, the band
+over phases and powers) are in `model-sweeps.md`.
