@@ -1,5 +1,5 @@
 # solsic: receive front end (LNA + carrier self-interference canceller), IHP SG13G2.
-#   make          netlists, then the whole circuit at tt, 915 MHz: model pick, transient, cancellation
+#   make          netlists and the drawn vm, then the whole circuit at tt, 915 MHz: model pick, transient, cancellation
 #   make test     tests of the measurement code
 #   make layout   the drawn vm (Magic, then the resistors' EXTBlock)
 #   make model    the canceller model compiled in Icarus
@@ -32,7 +32,7 @@ $(NETDIR)/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: a symbol has no schematic"; exit 1; }
 
-main: netlists
+main: netlists layout
 	signoff sim signoff/solsic.toml cancel_915 --corner tt --samples 0
 
 test:

@@ -172,7 +172,7 @@ Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 listed in `signoff/pending`.
 
 ```
-make          # netlists from the xschem sources, then the whole circuit at tt, 915 MHz: model pick, transient, cancellation
+make          # netlists from the xschem sources and the drawn vm, then the whole circuit at tt, 915 MHz: model pick, transient, cancellation
 make test     # the tests of the measurement code and the model
 make model    # the canceller model compiled in Icarus
 make trim     # the three cancel benches at tt with the model's pick, then with the trim search that it replaced
